@@ -1,0 +1,117 @@
+* liftcolumn conversion of three pixel levels in 128-count windows
+
+.include $ROOT/cells/liftcolumn.spice
+.include $ROOT/benches/lib/logic.sp
+
+.param vddd=1.2
+.param tclk=10n
+.param lsb={0.8/1024}
+.param vrst=0.9
+.param vrampn={vrst+0.02}
+
+* PIXEL LEVELS AND WINDOWS
+* A level is the pixel's signal below its reset level, in LSB. The window
+* start puts the ideal trip step ceil(1008 - level) well inside the window.
+.param level1=960.7 start1=0
+.param level2=500.3 start2=448
+.param level3=40.5 start3=896
+.param window=128
+
+* Conversion k starts at clock 10 + 210 (k - 1).
+.param n1=10 n2=220 n3=430 nend=640
+.func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vcmsrc vcmsrc 0 0.8
+rvcm vcmsrc vcm 200
+cvcm vcm 0 2p
+ibias vdd ibias 2u
+cibias ibias 0 1p
+
+* CLOCK AND CONTROL
+vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
+vreset rst_n 0 pwl(0 0 {5*tclk-tclk/2} 0 {5*tclk-tclk/2+100p} {vddd})
+vstart start 0 pwl(0 0
++ {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0
++ {(n2-0.5)*tclk} 0 {(n2-0.5)*tclk+100p} {vddd} {(n2+0.5)*tclk} {vddd} {(n2+0.5)*tclk+100p} 0
++ {(n3-0.5)*tclk} 0 {(n3-0.5)*tclk+100p} {vddd} {(n3+0.5)*tclk} {vddd} {(n3+0.5)*tclk+100p} 0)
+
+* Window start bits change a few clocks before each start.
+.param t2={(n2-5)*tclk} t3={(n3-5)*tclk}
+vws0 ws0 0 pwl(0 {vddd*bit(start1,0)} {t2} {vddd*bit(start1,0)} {t2+100p} {vddd*bit(start2,0)} {t3} {vddd*bit(start2,0)} {t3+100p} {vddd*bit(start3,0)})
+vws1 ws1 0 pwl(0 {vddd*bit(start1,1)} {t2} {vddd*bit(start1,1)} {t2+100p} {vddd*bit(start2,1)} {t3} {vddd*bit(start2,1)} {t3+100p} {vddd*bit(start3,1)})
+vws2 ws2 0 pwl(0 {vddd*bit(start1,2)} {t2} {vddd*bit(start1,2)} {t2+100p} {vddd*bit(start2,2)} {t3} {vddd*bit(start2,2)} {t3+100p} {vddd*bit(start3,2)})
+vws3 ws3 0 pwl(0 {vddd*bit(start1,3)} {t2} {vddd*bit(start1,3)} {t2+100p} {vddd*bit(start2,3)} {t3} {vddd*bit(start2,3)} {t3+100p} {vddd*bit(start3,3)})
+vws4 ws4 0 pwl(0 {vddd*bit(start1,4)} {t2} {vddd*bit(start1,4)} {t2+100p} {vddd*bit(start2,4)} {t3} {vddd*bit(start2,4)} {t3+100p} {vddd*bit(start3,4)})
+vws5 ws5 0 pwl(0 {vddd*bit(start1,5)} {t2} {vddd*bit(start1,5)} {t2+100p} {vddd*bit(start2,5)} {t3} {vddd*bit(start2,5)} {t3+100p} {vddd*bit(start3,5)})
+vws6 ws6 0 pwl(0 {vddd*bit(start1,6)} {t2} {vddd*bit(start1,6)} {t2+100p} {vddd*bit(start2,6)} {t3} {vddd*bit(start2,6)} {t3+100p} {vddd*bit(start3,6)})
+vws7 ws7 0 pwl(0 {vddd*bit(start1,7)} {t2} {vddd*bit(start1,7)} {t2+100p} {vddd*bit(start2,7)} {t3} {vddd*bit(start2,7)} {t3+100p} {vddd*bit(start3,7)})
+vws8 ws8 0 pwl(0 {vddd*bit(start1,8)} {t2} {vddd*bit(start1,8)} {t2+100p} {vddd*bit(start2,8)} {t3} {vddd*bit(start2,8)} {t3+100p} {vddd*bit(start3,8)})
+vws9 ws9 0 pwl(0 {vddd*bit(start1,9)} {t2} {vddd*bit(start1,9)} {t2+100p} {vddd*bit(start2,9)} {t3} {vddd*bit(start2,9)} {t3+100p} {vddd*bit(start3,9)})
+vwl0 wl0 0 {vddd*bit(window,0)}
+vwl1 wl1 0 {vddd*bit(window,1)}
+vwl2 wl2 0 {vddd*bit(window,2)}
+vwl3 wl3 0 {vddd*bit(window,3)}
+vwl4 wl4 0 {vddd*bit(window,4)}
+vwl5 wl5 0 {vddd*bit(window,5)}
+vwl6 wl6 0 {vddd*bit(window,6)}
+vwl7 wl7 0 {vddd*bit(window,7)}
+vwl8 wl8 0 {vddd*bit(window,8)}
+vwl9 wl9 0 {vddd*bit(window,9)}
+vwl10 wl10 0 {vddd*bit(window,10)}
+
+xlogic clk rst_n start cmp ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
++ rs ss rr sr azp azn azo tx conv valid
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vddd 0 lc_bench_logic
+
+* PIXEL
+* Source follower behind 4 kOhm on 1 pF of column line. The transfer edge is
+* timed to clock 32 of each conversion, and tx_err_ns below checks that the
+* sequencer agrees.
+vpix pix 0 pwl(0 {vrst}
++ {(n1+32)*tclk} {vrst} {(n1+32)*tclk+1n} {vrst-level1*lsb} {(n2-2)*tclk} {vrst-level1*lsb} {(n2-2)*tclk+1n} {vrst}
++ {(n2+32)*tclk} {vrst} {(n2+32)*tclk+1n} {vrst-level2*lsb} {(n3-2)*tclk} {vrst-level2*lsb} {(n3-2)*tclk+1n} {vrst}
++ {(n3+32)*tclk} {vrst} {(n3+32)*tclk+1n} {vrst-level3*lsb})
+rpix pix col 4k
+ccol col 0 1p
+
+* RAMP
+* A global ramp generator steps with the column counter: rampp sits 1008 - s LSB
+* below rampn at step s, and cnt = 1023 - s. rampn is static, 20 mV above reset.
+brampp rampsrc 0 v={vrampn - lsb*(v(cnt0) + 2*v(cnt1) + 4*v(cnt2) + 8*v(cnt3) + 16*v(cnt4)
++ + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9) - 15*vddd)/vddd}
+rrampp rampsrc rampp 500
+crampp rampp 0 1p
+vrampn rampnsrc 0 {vrampn}
+rrampn rampnsrc rampn 500
+crampn rampn 0 1p
+
+* COLUMN
+xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftcolumn
+
+* READOUT
+bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
++ + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9))/vddd}
+
+.save v(code) v(valid) v(tx) v(cmp) i(vdd) i(vddd)
+.tran 0.2n {nend*tclk}
+
+.meas tran code_1 find v(code) at={(n2-3)*tclk}
+.meas tran code_2 find v(code) at={(n3-3)*tclk}
+.meas tran code_3 find v(code) at={(nend-3)*tclk}
+.meas tran valid_1 find v(valid) at={(n2-3)*tclk}
+.meas tran valid_2 find v(valid) at={(n3-3)*tclk}
+.meas tran valid_3 find v(valid) at={(nend-3)*tclk}
+.meas tran level_1 param={level1}
+.meas tran level_2 param={level2}
+.meas tran level_3 param={level3}
+.meas tran ttx_1 when v(tx)={vddd/2} rise=1
+.meas tran tx_err_ns param={(ttx_1 - (n1+32)*tclk)*1e9}
+.meas tran ivdd avg i(vdd) from={n2*tclk} to={n3*tclk}
+.meas tran ivddd avg i(vddd) from={n2*tclk} to={n3*tclk}
+.meas tran power_uw param={-(ivdd*vdd + ivddd*vddd)*1e6}
+.end

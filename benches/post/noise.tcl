@@ -1,0 +1,51 @@
+# Comparator noise estimate: circuit noise from .noise plus the sampled kT/C terms.
+
+source [file join [file dirname [info script]] runlog.tcl]
+
+namespace eval noise {
+    variable boltzmann 1.380649e-23
+}
+
+# Input-referred rms noise in uV.
+#   circuit_v   rms output noise of .noise over the band, at o2p - o2n
+#   gain        low-frequency gain from the sampled difference to o2p - o2n
+#   cs          sampling capacitor; cnode the top-plate node it sits on
+#   cin2        capacitance of in2p (Caz with the second stage's input)
+#   gain2       low-frequency gain from the sampled difference to in2p - in2n
+# The circuit noise counts twice, once stored by auto-zero and once at the
+# trip. Each kT/C term counts once a side.
+proc noise::total_uv {circuit_v gain cs cnode cin2 gain2 temp_c} {
+    variable boltzmann
+    foreach value [list $circuit_v $gain $cs $cnode $cin2 $gain2 $temp_c] {
+        if {![runlog::finite $value]} {
+            error "noise: $value is not a number"
+        }
+    }
+    if {$gain <= 0 || $gain2 <= 0 || $cs <= 0 || $cnode < $cs || $cin2 <= 0} {
+        error "noise: gains and capacitances must be positive, with the node at least Cs"
+    }
+    set kt [expr {$boltzmann*($temp_c + 273.15)}]
+    set circuit [expr {2*($circuit_v/$gain)**2}]
+    set sampled [expr {2*$kt*$cnode/($cs**2)}]
+    set autozero [expr {2*$kt/$cin2/($gain2**2)}]
+    return [list [expr {1e6*sqrt($circuit + $sampled + $autozero)}] \
+                 [expr {1e6*sqrt($circuit)}] [expr {1e6*sqrt($sampled)}] [expr {1e6*sqrt($autozero)}]]
+}
+
+proc noise::main {} {
+    set figures [runlog::figures [file join [runlog::folder] run.log]]
+    lassign [runlog::require $figures onoise_v gain_out cs_f cnode_f cin2_f gain_in2 temp_c] \
+        circuit gain cs cnode cin2 gain2 temp
+    lassign [noise::total_uv $circuit $gain $cs $cnode $cin2 $gain2 $temp] total circuit_uv sampled_uv autozero_uv
+    puts "circuit_uv = $circuit_uv"
+    puts "sampled_uv = $sampled_uv"
+    puts "autozero_uv = $autozero_uv"
+    puts "vn_uv = $total"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch noise::main message]} {
+        puts stderr "noise: $message"
+        exit 1
+    }
+}
