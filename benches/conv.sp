@@ -7,7 +7,8 @@
 .param tclk=10n
 .param lsb={0.8/1024}
 .param vrst=0.9
-.param vrampn={vrst+0.02}
+.param dramp=0.02
+.param vrampn={vrst+dramp}
 
 * PIXEL LEVELS AND WINDOWS
 * A level is the pixel's signal below its reset level, in LSB. The window

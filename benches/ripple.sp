@@ -8,7 +8,8 @@
 .param tclk=10n
 .param lsb={0.8/1024}
 .param vrst=0.9
-.param vrampn={vrst+0.02}
+.param dramp=0.02
+.param vrampn={vrst+dramp}
 
 * FINE RAMP
 * 1/16 LSB a clock over 80 clocks, from -2.5 to +2.4 LSB about the trip of a

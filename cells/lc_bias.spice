@@ -1,24 +1,19 @@
 .subckt lc_bias ibias vbn vbc vbn2 vcmo vb2 vdd vss
 
 * INPUT DIODE
-* Every NMOS current source of the column is a copy of this unit at 2 uA.
+* Every NMOS current source of the column is a copy of this unit at 2 uA. Its
+* drain sits near the tails' own drains, so the copies are within a few percent.
 xmin ibias ibias vss vss sg13_lv_nmos w=1u l=2u
 
-* PMOS COPIES
-xmref pref ibias vss vss sg13_lv_nmos w=1u l=2u      ; pulls 2 uA from the PMOS diode
-xmpd pref pref vdd vdd sg13_lv_pmos w=2u l=2u        ; long, so vdd ripple barely moves the copies
-xmp1 vbn pref vdd vdd sg13_lv_pmos w=2u l=2u
-xmp2 vbc pref vdd vdd sg13_lv_pmos w=2u l=2u
-xmp3 vbn2 pref vdd vdd sg13_lv_pmos w=2u l=2u
-
-* OUTPUT DIODES
-* One diode a line, so the latch's kickback on vbn2 does not reach the preamplifier's tail.
-xmbn vbn vbn vss vss sg13_lv_nmos w=1u l=2u
-xmbc vbc vbc vss vss sg13_lv_nmos w=1u l=2u
-xmbn2 vbn2 vbn2 vss vss sg13_lv_nmos w=1u l=2u
-xcbn vbn vss cap_cmim w=6u l=6u       ; 54 fF against the tail's drain coupling
-xcbc vbc vss cap_cmim w=6u l=6u
-xcbn2 vbn2 vss cap_cmim w=6u l=6u
+* FILTERED COPIES
+* One RC a line, so the latch's kickback on vbn2 and the sense pairs' on vbc do
+* not reach the preamplifier's tail. No DC current flows in the resistors.
+xrbn ibias vbn vss rhigh w=0.5u l=20u        ; about 55 kOhm, 5 ns with the cap
+xrbc ibias vbc vss rhigh w=0.5u l=20u
+xrbn2 ibias vbn2 vss rhigh w=0.5u l=20u
+xcbn vbn vss cap_cmim w=8u l=8u               ; 100 fF against the tail's drain coupling
+xcbc vbc vss cap_cmim w=8u l=8u
+xcbn2 vbn2 vss cap_cmim w=8u l=8u
 
 * COMMON-MODE REFERENCES
 * Ratios of rhigh track vdd, which keeps the preamplifier's loads and the CMFB
