@@ -2,7 +2,7 @@
 
 CONFIG := signoff/liftcolumn.toml
 
-.PHONY: all ci signoff test conv pending clean
+.PHONY: all ci signoff test conv cases blocks pending clean
 
 all: logic
 
@@ -12,6 +12,20 @@ include rtl/logic.mk
 # Three pixel levels converted at typical, codes printed.
 conv: logic
 	signoff sim $(CONFIG) conv --corner tt
+
+# RECORDED RUNS OUTSIDE CI
+# Review cases and block testbenches; each log lands in build/runs/.
+RUNS := build/runs
+
+cases: logic
+	mkdir -p $(RUNS)
+	signoff sim $(CONFIG) case_rampn --corner tt,ss_cold --at dramp=0,0.005,-0.005,0.03,-0.03 | tee $(RUNS)/case_rampn.log
+	signoff sim $(CONFIG) blk_leak --corner ff_hot --at vdd=1.32,1.08 | tee $(RUNS)/blk_leak.log
+
+blocks:
+	mkdir -p $(RUNS)
+	signoff sim $(CONFIG) blk_core --corner tt,ss_cold,ff_hot | tee $(RUNS)/blk_core.log
+	signoff sim $(CONFIG) blk_back --corner tt,ss_cold,ff_hot | tee $(RUNS)/blk_back.log
 
 # SIGN-OFF
 signoff: logic

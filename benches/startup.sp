@@ -51,10 +51,10 @@ crampn rampn 0 1p
 xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftcolumn
 
 .control
-save v(xcol.xcore.outp) v(xcol.xcore.outn) @n.xcol.xcore.xpreamp.xmt1.nsg13_lv_nmos[ids] @n.xcol.xgain2.xt1.nsg13_lv_nmos[ids]
+save v(xcol.xcore.outp) v(xcol.xcore.outn) @n.xcol.xcore.xpre.xt1.nsg13_lv_nmos[ids] @n.xcol.xgain2.xt1.nsg13_lv_nmos[ids]
 tran 1n 3u
 let out_cm = (v(xcol.xcore.outp) + v(xcol.xcore.outn))/2
-let preamp_tail = @n.xcol.xcore.xpreamp.xmt1.nsg13_lv_nmos[ids]
+let preamp_tail = @n.xcol.xcore.xpre.xt1.nsg13_lv_nmos[ids]
 let gain2_tail = @n.xcol.xgain2.xt1.nsg13_lv_nmos[ids]
 wrdata startup.dat out_cm preamp_tail gain2_tail
 .endc

@@ -38,8 +38,10 @@ proc run_with {text} {
     removeDirectory convrun
     return [list $result $output]
 }
+# Codes one off the ideal less the product's own delay count.
+set delay $conv::delay_count
 test conv-main-1 {figures from a log} -body {
-    lindex [run_with "level_1 = 960.7\nlevel_2 = 500.3\nlevel_3 = 40.5\ncode_1 = 974.0002\ncode_2 = 513.9999\ncode_3 = 54\nvalid_1 = 1.2\nvalid_2 = 1.2\nvalid_3 = 1.2"] 1
+    lindex [run_with "level_1 = 960.7\nlevel_2 = 500.3\nlevel_3 = 40.5\ncode_1 = [expr {975 - $delay}].0002\ncode_2 = [expr {515 - $delay - 1}].9999\ncode_3 = [expr {55 - $delay}]\nvalid_1 = 1.2\nvalid_2 = 1.2\nvalid_3 = 1.2"] 1
 } -match glob -result "*levels_ok = 3*code_err_lsb = 0*"
 test conv-main-2 {a missing code fails} -body {
     run_with "level_1 = 960.7\nlevel_2 = 500.3\nlevel_3 = 40.5\ncode_1 = 974\ncode_3 = 54\nvalid_1 = 1.2\nvalid_2 = 1.2\nvalid_3 = 1.2"

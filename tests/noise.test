@@ -30,12 +30,36 @@ test noise-7 {a garbled figure} -body {
 test noise-8 {a missing figure fails the script} -body {
     set folder [makeDirectory noiserun]
     set handle [open [file join $folder run.log] w]
-    puts $handle "onoise_v = 1e-4\ngain_out = 100\ncs_f = 3e-13\ncnode_f = 3.6e-13\ntemp_c = 27"
+    puts $handle "onoise_v = 1e-4\ngain_out = 100\ncs_f = 3e-13\ncnode_f = 3.6e-13"
     close $handle
     set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_TEMP) 27
     set result [catch {exec tclsh benches/post/noise.tcl 2>@1} output]
     removeDirectory noiserun
     list $result $output
 } -match glob -result {1 *cin2_f*}
+
+test noise-9 {figures from a log at the run's temperature} -body {
+    set folder [makeDirectory noiserun]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "onoise_v = 0\ngain_out = 100\ncs_f = 3e-13\ncnode_f = 3.58e-13\ncin2_f = 1e-13\ngain_in2 = 1e6"
+    close $handle
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_TEMP) 85
+    set result [catch {exec tclsh benches/post/noise.tcl 2>@1} output]
+    removeDirectory noiserun
+    list $result [regexp {vn_uv = 198\.} $output]
+} -result {0 1}
+test noise-10 {no temperature fails} -body {
+    set folder [makeDirectory noiserun]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "onoise_v = 0\ngain_out = 100\ncs_f = 3e-13\ncnode_f = 3.58e-13\ncin2_f = 1e-13\ngain_in2 = 1e6"
+    close $handle
+    set ::env(SIGNOFF_DIR) $folder
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+    set result [catch {exec tclsh benches/post/noise.tcl 2>@1} output]
+    removeDirectory noiserun
+    list $result $output
+} -match glob -result {1 *SIGNOFF_TEMP*}
 
 cleanupTests

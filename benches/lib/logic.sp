@@ -32,12 +32,24 @@ a_logic [d_clk d_rst_n d_start d_cmp
 a_outputs [d_rs d_ss d_rr d_sr d_azp d_azn d_azo d_tx d_conv d_valid
 + d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_cnt9 d_cnt8 d_cnt7 d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0]
-+ [%vd(rs vss) %vd(ss vss) %vd(rr vss) %vd(sr vss) %vd(azp vss) %vd(azn vss) %vd(azo vss)
++ [%vd(rs_q vss) %vd(ss_q vss) %vd(rr vss) %vd(sr vss) %vd(azp_q vss) %vd(azn_q vss) %vd(azo_q vss)
 + %vd(tx vss) %vd(conv vss) %vd(valid vss)
 + %vd(code9 vss) %vd(code8 vss) %vd(code7 vss) %vd(code6 vss) %vd(code5 vss)
 + %vd(code4 vss) %vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss)
 + %vd(cnt9 vss) %vd(cnt8 vss) %vd(cnt7 vss) %vd(cnt6 vss) %vd(cnt5 vss)
 + %vd(cnt4 vss) %vd(cnt3 vss) %vd(cnt2 vss) %vd(cnt1 vss) %vd(cnt0 vss)] lc_logic_out
 .model lc_logic_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)
+
+* POWER-UP STATE
+* d_cosim gives 0 on every output in the operating point, before the reset it
+* holds is evaluated, which would open every switch and leave the top plates
+* with no DC path. The auto-zero lines are held high for the first 2 ns, as the
+* logic's asynchronous reset holds them in silicon.
+vpowerup powerup vss pwl(0 {vddd} 2n {vddd} 2.1n 0)
+brs rs vss v={max(v(rs_q, vss), v(powerup, vss))}
+bss ss vss v={max(v(ss_q, vss), v(powerup, vss))}
+bazp azp vss v={max(v(azp_q, vss), v(powerup, vss))}
+bazn azn vss v={max(v(azn_q, vss), v(powerup, vss))}
+bazo azo vss v={max(v(azo_q, vss), v(powerup, vss))}
 
 .ends lc_bench_logic

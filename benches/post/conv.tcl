@@ -3,8 +3,10 @@
 source [file join [file dirname [info script]] runlog.tcl]
 
 namespace eval conv {
-    # Fixed delay count, measured once at tt (see the datasheet) and used at every corner.
-    variable delay_count 1
+    # Fixed delay count, measured once at tt and used at every corner. The
+    # schematic's conv run at tt read 973, 513 and 53 against ideal codes of
+    # 975, 515 and 55.
+    variable delay_count 2
     variable tolerance 2
 }
 

@@ -34,8 +34,13 @@ proc noise::total_uv {circuit_v gain cs cnode cin2 gain2 temp_c} {
 
 proc noise::main {} {
     set figures [runlog::figures [file join [runlog::folder] run.log]]
-    lassign [runlog::require $figures onoise_v gain_out cs_f cnode_f cin2_f gain_in2 temp_c] \
-        circuit gain cs cnode cin2 gain2 temp
+    lassign [runlog::require $figures onoise_v gain_out cs_f cnode_f cin2_f gain_in2] \
+        circuit gain cs cnode cin2 gain2
+    # The run's temperature, which a row's temperature list sets.
+    if {![info exists ::env(SIGNOFF_TEMP)] || ![runlog::finite $::env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP does not give the run's temperature"
+    }
+    set temp $::env(SIGNOFF_TEMP)
     lassign [noise::total_uv $circuit $gain $cs $cnode $cin2 $gain2 $temp] total circuit_uv sampled_uv autozero_uv
     puts "circuit_uv = $circuit_uv"
     puts "sampled_uv = $sampled_uv"

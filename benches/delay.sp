@@ -1,0 +1,101 @@
+* liftcolumn comparator delay at 1 LSB a clock, timed from the sample's own trip
+
+.include $ROOT/cells/liftcolumn.spice
+.include $ROOT/benches/lib/logic.sp
+.include $ROOT/benches/lib/window.sp
+
+.param vddd=1.2
+.param tclk=10n
+.param lsb={0.8/1024}
+.param vrst=0.9
+.param dramp=0.02
+.param vrampn={vrst+dramp}
+
+* RAMPS
+* The first conversion finds this sample's own trip on a ramp of 1/16 LSB a
+* clock. The second runs the same window at 1 LSB a clock, -40 to +40 LSB about
+* the ideal trip, and is timed against the line through its step midpoints.
+.param level=500.3
+.param fine={lsb/16} zero=983 window=80
+.param n1=10 n2={n1+64+window+8} nend={n2+64+window+8}
+.param tswitch={(n2-4)*tclk}
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vcmsrc vcmsrc 0 0.8
+rvcm vcmsrc vcm 200
+cvcm vcm 0 2p
+ibias vdd ibias 2u
+cibias ibias 0 1p
+
+* CLOCK AND CONTROL
+vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
+vreset rst_n 0 pwl(0 0 {5*tclk-tclk/2} 0 {5*tclk-tclk/2+100p} {vddd})
+vstart start 0 pwl(0 0 {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0
++ {(n2-0.5)*tclk} 0 {(n2-0.5)*tclk+100p} {vddd} {(n2+0.5)*tclk} {vddd} {(n2+0.5)*tclk+100p} 0)
+xwindow ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 vddd 0
++ lc_bench_window start=0 length={window}
+
+xlogic clk rst_n start cmp ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
++ rs ss rr sr azp azn azo tx conv valid
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vddd 0 lc_bench_logic
+
+* PIXEL
+* Both conversions see the same level, transferred at clock 32 of each.
+vpix pix 0 pwl(0 {vrst}
++ {(n1+32)*tclk} {vrst} {(n1+32)*tclk+1n} {vrst-level*lsb} {(n2-2)*tclk} {vrst-level*lsb} {(n2-2)*tclk+1n} {vrst}
++ {(n2+32)*tclk} {vrst} {(n2+32)*tclk+1n} {vrst-level*lsb})
+rpix pix col 4k
+ccol col 0 1p
+
+* RAMP
+* The step size changes from fine to one LSB between the conversions, while sr is open.
+vscale scale 0 pwl(0 {fine} {tswitch} {fine} {tswitch+1n} {lsb})
+brampp rampsrc 0 v={vrampn - level*lsb - v(scale)*((v(cnt0) + 2*v(cnt1) + 4*v(cnt2) + 8*v(cnt3) + 16*v(cnt4)
++ + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9))/vddd - zero)}
+rrampp rampsrc rampp 500
+crampp rampp 0 1p
+vrampn rampnsrc 0 {vrampn}
+rrampn rampnsrc rampn 500
+crampn rampn 0 1p
+
+* COLUMN
+xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftcolumn
+
+* READOUT
+bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
++ + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9))/vddd}
+bramp ramp 0 v={v(rampsrc) - vrampn + level*lsb}
+
+* Times for the control section, which sees no .param
+.csparam tstop={nend*tclk}
+.csparam tfine={(n1+64+4)*tclk}
+.csparam tconv1={(n2-1)*tclk}
+.csparam tconv2={(nend-1)*tclk}
+.csparam ifirst={floor((n2+64+1)*tclk/0.2n)}
+.csparam ilast={floor((nend-6)*tclk/0.2n)}
+
+.control
+save v(code) v(valid) v(ramp) v(xcol.o2p) v(xcol.o2n)
+tran 0.2n $&tstop
+
+* Own trip: the ramp where o2p - o2n first rises through 0 inside the fine window
+meas tran tzero when v(xcol.o2p)=v(xcol.o2n) rise=1 td=$&tfine
+meas tran trip find v(ramp) at=$&tzero
+meas tran code_1 find v(code) at=$&tconv1
+meas tran code_2 find v(code) at=$&tconv2
+echo "trip = $&trip" > delay_trip.txt
+
+* Staircase run, resampled on the 0.2 ns step and cut to the second window
+linearize v(ramp) v(xcol.o2p) v(xcol.o2n)
+let ramp_cut = v(ramp)[$&ifirst,$&ilast]
+let o2p_cut = v(xcol.o2p)[$&ifirst,$&ilast]
+let o2n_cut = v(xcol.o2n)[$&ifirst,$&ilast]
+let time_cut = time[$&ifirst,$&ilast]
+setscale time_cut
+wrdata delay_wave.txt ramp_cut o2p_cut o2n_cut
+.endc
+.end

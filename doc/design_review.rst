@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design against the specification, by working
+concrete cases through it: a whole conversion at typical, the corners and mode
+changes, and the budgets with the CI time. Each finding below was shown with a
+failing case. The table gives the fix we took and the testbench, test or run
+that covers it. A cover that is not built yet is named with its key in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A pixel within about 3 LSB of black trips after the last ramp step,
+       because of the preamplifier's lag and a code latency of 2 to 3 clocks, so
+       the code is stale or wraps to 1023. A pixel above its reset level never
+       trips.
+     - fatal
+     - The ramp starts 16 LSB above rampn (pedestal). conv runs 4 clocks past
+       the last step, cnt stops at 0, and the register clears when conv rises and
+       stores 0 with valid when no decision came.
+     - lc_reg and lc_seq as written. The black-pixel conversion and the logic
+       testbench's cases (no decision, decision after the last step, cmp high
+       from the first count, no wrap) are not built yet (pending key
+       logic_testbench).
+   * - DR2
+     - rampn's level, rampp's start, the window's first count and the latch
+       edge were left open. Read one way, every code is 0 and a rising-edge
+       StrongARM evaluates during the ramp step.
+     - serious
+     - rampn sits at the pixel's reset level (20 mV off in the testbenches),
+       rampp starts 1008 LSB below it and steps up on each rising edge, with
+       cnt = 1023 minus the step. A window starts win_start steps up. The latch
+       evaluates on the falling edge.
+     - conv testbench: the 960.7 LSB level in the window from 0 and the 40.5 LSB
+       level in the window from 896, rampn 20 mV above reset (convert_tt,
+       convert_corners, code_error_tt, code_error).
+   * - DR3
+     - At 1 LSB a clock the time to the second stage's zero crossing moves by
+       several ns with the trip's place inside a step, and by 12.8 ns a mV of
+       offset, so the delay spread fails on quantisation and offset alone.
+     - serious (stretch row)
+     - The delay testbench finds each sample's own trip level on a fine ramp
+       first, then times a 1 LSB a clock conversion from that level against
+       the line through the step midpoints.
+     - tests/delay.test: first-order RC of 8 ns, trip fractions 0.1, 0.5 and 0.9,
+       offsets of +-0.5 LSB, swapped outputs must fail. delay testbench
+       (delay_spread).
+   * - DR4
+     - With the CMFB sense reversed, the operating point latches to a rail or
+       sits at the unstable balance, and an unwrapped phase reads 245 degrees,
+       so a minimum on the margin alone passes the planted fault.
+     - serious
+     - The cmfb figure fails unless the output common mode is within 20 mV of
+       vcmo, the tail within 10% of 16 uA, the loop gain has the negative
+       feedback sign at low frequency and its magnitude crosses 1.
+     - tests/cmfb.test: a 60 degree two-pole loop, the same loop inverted, a
+       loop below unity everywhere, common mode and tail misses, missing and
+       garbled data. The planted reversed sense is not built yet (pending key
+       fault_cmfb_sense).
+   * - DR5
+     - Cs against the pair's input capacitance and Caz against the second
+       stage's input divide the gain ahead of the second stage to about 10,
+       which takes the offset total to 0.58 mV at ff_hot, and the noise budget
+       lacked flicker noise.
+     - serious
+     - Effective gain G of at least 20 at ff_hot, Caz 100 fF, a small pair Cgd,
+       Cs and Cr 300 fF. Noise is run with Cs and Cr ahead of the core and counts
+       flicker noise from 16 kHz.
+     - blk_core prints G at ff_hot. offset testbench at ff_hot (offset_sigma).
+       noise testbench at the slow corner at 85 C (noise).
+   * - DR6
+     - rr closing at clock 31 opens azp with the preamplifier unbalanced by
+       rampn's distance from the reset level, and the trip moves by 1 mV for
+       20 mV.
+     - serious
+     - rr closes with sr at clock 61. rs is a T-switch, so Cr's floating bottom
+       plate does not see the pixel's transfer. Both top plates open with the
+       preamplifier balanced.
+     - conv testbench with rampn 20 mV above reset. Case testbench
+       case_rampn (tests/cases/rampn_offset.sp) at dramp of 0, +-5 and
+       +-30 mV, at tt and ss_cold, run by make cases.
+   * - DR7
+     - With diode loads the second stage's output common mode falls to 0.3 to
+       0.55 V at ss_cold, and the StrongARM needs 4 to 10 ns against a 5 ns half
+       clock.
+     - serious
+     - lc_gain2 loads that hold its output common mode in 0.65 to 0.95 V at
+       every corner with no new loop, tau2 of 3 ns at most, and a latch sized
+       to decide from 0.65 V in 3 ns at ss_cold.
+     - blk_back: lc_gain2 loaded by lc_latch at ss_cold, ss at 85 C and ff_hot,
+       output common mode and decision time for 0.1 LSB at the input, with
+       mismatch.
+   * - DR8
+     - A transmission gate on a top plate leaks through its NMOS at 85 C and
+       trips a black pixel 2.5 to 10 counts early at ff_hot.
+     - fatal for the dark codes
+     - PMOS-only top-plate switches. A leakage budget of 10 pA on inp and inn
+       and 45 pA on in2p and in2n at both ends of their excursion.
+     - blk_leak (benches/blocks/leak.sp) at ff_hot and ff at 1.08 V, run by
+       make cases. The full 1024-count conversions at ff_hot are not built yet
+       (pending key full_scale_leakage).
+   * - DR9
+     - With every control at 0 through reset, the top plates float near 0 V from
+       power-up, the pair and the CMFB are off, and the startup row never sees
+       the tails settle.
+     - serious
+     - Reset and idle hold rs, ss, azp, azn and azo closed asynchronously with
+       rst_n. Testbenches ramp vcm no faster than vdd.
+     - startup testbench with rst_n low and no start (startup). blk_logic
+       checks the five switches closed before the first clock with rst_n low.
+       The Icarus reset test is not built yet (pending key logic_testbench).
+   * - DR10
+     - The plan counted 110 whole-column units of 1.5 us for CI where about 200
+       are needed, at 15 to 90 s each.
+     - minor
+     - Short windows for offset, ripple and delay, and a budget of 50 s a unit.
+     - One conv run at ss_cold timed with signoff sim, recorded in the
+       datasheet notes (doc/cpu_time.rst).
