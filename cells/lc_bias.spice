@@ -15,13 +15,21 @@ xcbn vbn vss cap_cmim w=8u l=8u               ; 100 fF against the tail's drain 
 xcbc vbc vss cap_cmim w=8u l=8u
 xcbn2 vbn2 vss cap_cmim w=8u l=8u
 
-* COMMON-MODE REFERENCES
-* Ratios of rhigh track vdd, which keeps the preamplifier's loads and the CMFB
-* tails in saturation from 1.08 to 1.32 V. About 1.8 uA a divider.
+* PREAMPLIFIER OUTPUT LEVEL
+* A ratio of rhigh tracks vdd, which keeps the preamplifier's loads and the CMFB
+* tails in saturation from 1.08 to 1.32 V. It draws about 1.8 uA.
 xr1 vdd vcmo vss rhigh w=0.5u l=100u       ; 5/12 of vdd
 xr2 vcmo vss vss rhigh w=0.5u l=140u       ; vcmo 0.70 V at 1.2 V
 xcmo vcmo vss cap_cmim w=8u l=8u            ; 100 fF holds vcmo against the sense pairs' kickback
-xr3 vdd vb2 vss rhigh w=0.5u l=110u
-xr4 vb2 vss vss rhigh w=0.5u l=130u        ; vb2 0.65 V at 1.2 V
+
+* SECOND-STAGE INPUT LEVEL
+* vb2 copies the second stage's input device at its own current density, on a
+* unit diode, so its tail keeps the unit's drain voltage at every corner and the
+* tail stays saturated at ss_cold.
+xmref pref ibias vss vss sg13_lv_nmos w=1u l=2u      ; pulls 2 uA from the PMOS diode
+xmpd pref pref vdd vdd sg13_lv_pmos w=2u l=2u        ; long, so vdd ripple barely moves the copy
+xmp2 vb2 pref vdd vdd sg13_lv_pmos w=2u l=2u
+xmrin vb2 vb2 tailr vss sg13_lv_nmos w=1.6u l=0.4u   ; 2/5 of a 4 um input device at 2 of its 5 uA
+xmrt tailr tailr vss vss sg13_lv_nmos w=1u l=2u      ; the tail unit's own drain voltage
 xcb2 vb2 vss cap_cmim w=8u l=8u
 .ends lc_bias
