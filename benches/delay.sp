@@ -13,10 +13,10 @@
 
 * RAMPS
 * The first conversion finds this sample's own trip on a ramp of 1/16 LSB a
-* clock. The second runs the same window at 1 LSB a clock, -40 to +40 LSB about
+* clock. The second runs the same window at 1 LSB a clock, -64 to +63 LSB about
 * the ideal trip, and is timed against the line through its step midpoints.
 .param level=500.3
-.param fine={lsb/16} zero=983 window=80
+.param fine={lsb/16} zero=959 window=128
 .param n1=10 n2={n1+64+window+8} nend={n2+64+window+8}
 .param tswitch={(n2-4)*tclk}
 

@@ -12,9 +12,9 @@
 .param vrampn={vrst+dramp}
 
 * FINE RAMP
-* 1/16 LSB a clock over 80 clocks, from -2.5 to +2.4 LSB about the dark trip.
+* 1/16 LSB a clock over 128 clocks, from -4 to +3.9 LSB about the dark trip.
 * The ideal trip is the count where the ramp first reaches rampn.
-.param fine={lsb/16} zero=983 window=80
+.param fine={lsb/16} zero=959 window=128
 .param n1=10 nend={n1+64+window+8}
 
 * SUPPLIES AND REFERENCES

@@ -12,10 +12,10 @@
 .param vrampn={vrst+dramp}
 
 * FINE RAMP
-* 1/16 LSB a clock over 80 clocks, from -2.5 to +2.4 LSB about the trip of a
+* 1/16 LSB a clock over 128 clocks, from -4 to +3.9 LSB about the trip of a
 * mid-scale level, so the shift is resolved well below one code.
 .param level=500.3
-.param fine={lsb/16} zero=983 window=80
+.param fine={lsb/16} zero=959 window=128
 .param n1=10 n2={n1+64+window+8} nend={n2+64+window+8}
 
 * RIPPLE

@@ -16,7 +16,9 @@ xiazn aznb azn vdd vss lc_sample_inv
 * SIGNAL SIDE
 * Bottom-plate gates pass the pixel's 0.1 to 0.9 V, so both halves are needed.
 xss col bots ss ssb vdd vss lc_sample_tg
-xsr rampp bots sr srb vdd vss lc_sample_tg
+* The ramp gates stay on through the conversion, so their thermal noise reaches
+* the trip. They are twice the pixel gates.
+xsr rampp bots sr srb vdd vss lc_sample_tg wn=2u wp=4u
 
 * RESET SIDE
 * rs is a T-switch. While it is open the middle node is tied to vcm, so the
@@ -24,7 +26,7 @@ xsr rampp bots sr srb vdd vss lc_sample_tg
 xrs1 col rsmid rs rsb vdd vss lc_sample_tg
 xrs2 rsmid botr rs rsb vdd vss lc_sample_tg
 xrsh rsmid vcm rsb rs vdd vss lc_sample_tg
-xrr rampn botr rr rrb vdd vss lc_sample_tg
+xrr rampn botr rr rrb vdd vss lc_sample_tg wn=2u wp=4u
 
 * TOP-PLATE SWITCHES
 * PMOS only, because an NMOS half leaks into the floating plate at 85 C when the
@@ -33,9 +35,9 @@ xmazp inp azpb vcm vdd sg13_lv_pmos w=0.5u l=0.13u   ; small, its charge lands o
 xmazn inn aznb vcm vdd sg13_lv_pmos w=0.5u l=0.13u   ; same as azp so the pedestals cancel
 .ends lc_sample
 
-.subckt lc_sample_tg a b on onb vdd vss
-xmn a on b vss sg13_lv_nmos w=1u l=0.13u       ; about 2 kOhm, 300 fF settles in under 5 ns
-xmp a onb b vdd sg13_lv_pmos w=2u l=0.13u      ; twice the NMOS for a flat on-resistance
+.subckt lc_sample_tg a b on onb vdd vss params: wn=1u wp=2u
+xmn a on b vss sg13_lv_nmos w={wn} l=0.13u     ; 1 um is about 2 kOhm, 300 fF settles in under 5 ns
+xmp a onb b vdd sg13_lv_pmos w={wp} l=0.13u    ; twice the NMOS for a flat on-resistance
 .ends lc_sample_tg
 
 .subckt lc_sample_inv out in vdd vss

@@ -8,6 +8,8 @@ test conv-ideal-1 {level between steps} {conv::ideal 500.3} 515
 test conv-ideal-2 {brighter pixel gives a larger code} {expr {[conv::ideal 960.7] - [conv::ideal 40.5]}} 920
 test conv-ideal-3 {black pixel reads the pedestal} {conv::ideal 0.2} 15
 test conv-ideal-4 {level beyond the ramp} -body {conv::ideal 1200} -returnCodes error -match glob -result {*outside*}
+test conv-ideal-5 {pixel above its reset level, inside the pedestal} {conv::ideal -6.4} 8
+test conv-ideal-6 {pixel above the pedestal} -body {conv::ideal -15.5} -returnCodes error -match glob -result {*outside*}
 
 # JUDGING
 test conv-judge-1 {all within tolerance after the delay count} {

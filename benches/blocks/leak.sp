@@ -5,7 +5,8 @@
 * rs, ss, azp, azn and azo open, rr and sr closed.
 
 .param vddd=1.2
-.param inlow=0.14 inhigh=0.8 in2low=0.25 in2high=1.05
+.param inlow=0.14 inhigh=0.8 in2low=0.25 in2high={vdd-0.27}
+.param high=0
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -20,10 +21,10 @@ vrampn rampn 0 0.92
 vcol col 0 0.5
 
 * FLOATING NODES
-vinp inp 0 {inlow}
-vinn inn 0 {inlow}
-vin2p in2p 0 {in2low}
-vin2n in2n 0 {in2low}
+vinp inp 0 {high > 0.5 ? inhigh : inlow}
+vinn inn 0 {high > 0.5 ? inhigh : inlow}
+vin2p in2p 0 {high > 0.5 ? in2high : in2low}
+vin2n in2n 0 {high > 0.5 ? in2high : in2low}
 
 * BLOCKS
 xsample col rampp rampn vcm inp inn off off on on off off vdd 0 lc_sample
@@ -34,17 +35,16 @@ xbias ibias vbn vbc vbn2 vcmo vb2 vdd 0 lc_bias
 
 .control
 op
-let inp_low = abs(i(vinp))
-let in2p_low = abs(i(vin2p))
-alterparam inlow=0.8
-alterparam in2low=1.05
+let inp_low = 1e12*abs(i(vinp))
+let in2p_low = 1e12*abs(i(vin2p))
+echo "leak_in_low_pa = $&inp_low"
+echo "leak_in2_low_pa = $&in2p_low"
+alterparam high=1
 reset
 op
-let inp_high = abs(i(vinp))
-let in2p_high = abs(i(vin2p))
-let leak_in_pa = 1e12*((inp_low gt inp_high)*inp_low + (inp_low le inp_high)*inp_high)
-let leak_in2_pa = 1e12*((in2p_low gt in2p_high)*in2p_low + (in2p_low le in2p_high)*in2p_high)
-echo "leak_in_pa = $&leak_in_pa"
-echo "leak_in2_pa = $&leak_in2_pa"
+let inp_high = 1e12*abs(i(vinp))
+let in2p_high = 1e12*abs(i(vin2p))
+echo "leak_in_high_pa = $&inp_high"
+echo "leak_in2_high_pa = $&in2p_high"
 .endc
 .end

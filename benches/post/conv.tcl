@@ -12,9 +12,10 @@ namespace eval conv {
 
 # The ideal code of a pixel level L LSB below its reset level. Step s of the
 # ramp sits 1008 - s LSB below rampn and is counted as 1023 - s, so the first
-# step at or above the level is ceil(1008 - L).
+# step at or above the level is ceil(1008 - L). The last step lies 15 LSB above
+# rampn, so a pixel up to 15 LSB above its reset level still converts.
 proc conv::ideal {level} {
-    if {![string is double -strict $level] || $level < 0 || $level > 1008} {
+    if {![runlog::finite $level] || $level <= -15 || $level > 1008} {
         error "pixel level $level is outside the ramp"
     }
     return [expr {1023 - int(ceil(1008.0 - $level))}]
