@@ -44,6 +44,7 @@ pending:
 ci: logic
 	@status=0; \
 	signoff run $(CONFIG) || status=1; \
+	tclsh benches/post/cputime.tcl build/signoff/liftcolumn || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -1,4 +1,3 @@
-* lc_az
 .subckt lc_az outp outn in2p in2n vb2 azo vdd vss
 
 * HOLD CAPACITORS

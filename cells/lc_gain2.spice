@@ -1,4 +1,3 @@
-* lc_gain2
 .subckt lc_gain2 in2p in2n o2p o2n vbn2 vdd vss
 
 * INPUT PAIR

@@ -1,4 +1,3 @@
-* lc_latch
 .subckt lc_latch o2p o2n clk cmp cmpb vdd vss
 
 * CLOCK INVERTER

@@ -1,4 +1,3 @@
-* lc_preamp
 .subckt lc_preamp inp inn outp outn vcmo vbn vbc vdd vss
 
 * INPUT PAIR, COMMON-CENTROID QUAD

@@ -124,3 +124,33 @@ signoff/pending.
      - Short windows for offset, ripple and delay, and a budget of 50 s a unit.
      - One conv run at ss_cold timed with signoff sim, recorded in the
        datasheet notes (doc/cpu_time.rst).
+
+Second review
+-------------
+
+A second reading of the plan against the specification found the case below.
+It held for the plan, and the ripple testbench was written to its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The ripple row compared whole codes of one mid-scale level with and
+       without ripple. A trip that moves by 1.8 LSB reads as a shift of 1 or
+       2 codes depending on where the level falls inside a step, so most pixel
+       levels of such a sample would miss the binding limit while the row
+       passed.
+     - serious
+     - The ripple testbench finds both trips on the offset testbench's fine
+       ramp (1/16 LSB a clock) with the 100 MHz ripple kept, and reports the
+       unrounded shift in LSB as code_shift_lsb, with the signed shift in mV
+       beside it.
+     - ripple testbench (ripple_shift). tests/ripple.test: a shift of 1.8 LSB
+       reads 1.81, a shift of 16 fine steps reads 1.0, either order gives the
+       same magnitude.

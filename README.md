@@ -1,0 +1,114 @@
+# liftcolumn
+
+liftcolumn is one column of a column-parallel single-slope ADC for a 10-bit
+CMOS image sensor on IHP SG13G2. Every device is sg13_lv at 1.2 V (1.08 to
+1.32 V, 0 to 85 C). The pixel's reset and signal levels are sampled on two
+300 fF cap_cmim capacitors against a differential ramp, so supply and ground
+bounce from the counter reach the comparator as common mode. A fully
+differential preamplifier with common-mode feedback follows, with its offset
+stored on the auto-zero capacitors at its output, then a second gain stage and
+a StrongARM latch. A SystemVerilog sequencer runs the phases and the down
+counter, and a column register keeps the count of the first decision.
+
+```
+ pixel --4k--+--------------------------+
+             | rs (T-switch)            | ss
+ rampn ---rr-+-[Cr 300f]- inn   inp -[Cs 300f]-+-sr--- rampp
+                        |        |    (PMOS azn, azp to vcm)
+                    lc_preamp  NMOS pair, PMOS loads, CMFB to vcmo
+                        |        |  outp outn
+                      lc_az     Caz 100f, azo ties in2p in2n to vb2
+                        |        |  in2p in2n
+                    lc_gain2    NMOS pair, weak cross pair, rppd dividers
+                        |        |  o2p o2n
+                    lc_latch    StrongARM on the falling clock edge, SR latch
+                             |  cmp
+                         lc_reg  stores cnt at the first decision
+ lc_bias: 2 uA into a unit diode, filtered to every tail, vcmo and vb2
+ lc_seq:  phases, pixel transfer, window, down counter
+```
+
+The ramp on the reset capacitor (rampn) is static at the pixel's reset level.
+rampp starts 1008 LSB below it and rises one LSB (0.78125 mV) on each rising
+clock edge while cnt counts down from 1023, so a brighter pixel gives a larger
+code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 13
+and never runs past the end of the ramp.
+
+## Results
+
+All figures come from the schematic (cells/*.spice with estimated wire loads),
+simulated by `signoff`. lc_core is not drawn yet, so the rows that the
+specification takes on the extracted core are judged on the schematic and stay
+open in signoff/pending.
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| levels converted (conv) | 3 | 3 | 3 | 3 | `make conv` and `signoff sim ... conv --corner ss_cold,ff_hot` |
+| code error after 2 delay counts | 1 at tt, 2 at corners | 0 LSB | 0 LSB | 1 LSB | same runs |
+| column power | 90 uW at tt | 76 uW | 66 uW | 96 uW | same runs |
+| offset sigma after auto-zero | 0.6 mV (0.4 stretch) | 0.35 mV | | | `signoff sim ... offset --corner tt --samples 4` |
+| comparator noise, estimate | 350 uV | 242 uV (27 C), 279 uV (85 C) | 259 uV (27 C), 293 uV (85 C) | | `signoff sim ... noise --corner tt,ss_cold` |
+| CMFB phase margin | 50 deg | 59.8 deg | 60.0 deg | 61.4 deg | `signoff sim ... cmfb` |
+| start-up to 2% | 2 us | 1.15 us | 1.16 us | 1.18 us | `signoff sim ... startup` |
+
+The whole of `signoff run signoff/liftcolumn.toml`, with every corner and
+mismatch sample, is what CI runs; its table lands in
+build/signoff/liftcolumn/spec/table.md. The CPU time of a run is in
+doc/cpu_time.rst.
+
+## Tools
+
+- `signoff`, the project's sign-off command, installed on the build machine.
+  Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it
+  ends in SIGNOFF OPEN, with every open item in signoff/pending.
+- ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, Verilator (through
+  ngspice's vlnggen and d_cosim), tclsh 8.6 with tcllib, GNU make.
+
+## Use
+
+```
+make conv        # three pixel levels converted at typical, codes printed
+.ci/run          # what CI runs: builds, signoff run, own tests, open items
+```
+
+`.ci/run` installs any missing Debian package and calls `make ci`. The own
+tests (`make test`) cover the measurement scripts under benches/post and end
+in a line `N passed, N failed`. `make cases` and `make blocks` run the review
+cases and the block testbenches, which stay outside CI.
+
+## Column ports
+
+| port | direction | meaning |
+|---|---|---|
+| col | in | pixel column line |
+| rampp, rampn | in | ramp lines, rampp stepping, rampn at the reset level |
+| vcm | in | top-plate reference, 0.8 V |
+| ibias | in | bias current, 2 uA sunk |
+| clk | in | 100 MHz counter clock, buffered inside |
+| rs, ss, rr, sr, azp, azn, azo | in | switch controls from lc_seq, high closes, buffered inside |
+| cmp | out | comparator decision, high once the ramp passes the pixel |
+| vddd | supply | kit buffers |
+| vdd, vss | supply | analog blocks and latch |
+
+## Conversion sequence
+
+| clock | event |
+|---|---|
+| reset, idle | rs, ss, azp, azn, azo closed, rr and sr open, asynchronously with rst_n |
+| 0 to 27 | reset level on col, preamplifier offset stored on Caz |
+| 28, 29, 30 | azo, then azn, then rs open |
+| 32 to 40 | tx, the pixel settles to its signal level |
+| 59, 60 | azp, then ss open |
+| 61 | rr and sr close |
+| 64 on | conv, cnt counts down from 1023 minus win_start for win_len counts, holds 4 more |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells | one SPICE subcircuit a block, and the column |
+| rtl | lc_seq, lc_reg and the cosimulation wrapper |
+| benches | testbenches of the rows, block testbenches, their Tcl post-processing |
+| signoff | the configuration, the locked limits and the open items |
+| tests | tests of the post-processing, cases and fixtures |
+| doc | design review table, failure notes, CPU time |
