@@ -72,6 +72,8 @@ alter vinj ac=0
 alter iinj ac=1
 ac dec 40 1e3 1e10
 wrdata cmfb_ti.dat i(vinj)
+* CPU time, for the CI log
+rusage time
 .endc
 
 .end

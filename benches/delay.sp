@@ -97,5 +97,7 @@ let o2n_cut = v(xcol.o2n)[$&ifirst,$&ilast]
 let time_cut = time[$&ifirst,$&ilast]
 setscale time_cut
 wrdata delay_wave.txt ramp_cut o2p_cut o2n_cut
+* CPU time, for the CI log
+rusage time
 .endc
 .end

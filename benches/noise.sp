@@ -81,5 +81,7 @@ echo "gain_in2 = $&gain_in2"
 noise v(o2p, o2n) vrampp dec 20 16k 10g
 setplot noise2
 echo "onoise_v = $&onoise_total"
+* CPU time, for the CI log
+rusage time
 .endc
 .end

@@ -57,5 +57,7 @@ let out_cm = (v(xcol.xcore.outp) + v(xcol.xcore.outn))/2
 let preamp_tail = @n.xcol.xcore.xpre.xt1.nsg13_lv_nmos[ids]
 let gain2_tail = @n.xcol.xgain2.xt1.nsg13_lv_nmos[ids]
 wrdata startup.dat out_cm preamp_tail gain2_tail
+* CPU time, for the CI log
+rusage time
 .endc
 .end

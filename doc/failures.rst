@@ -56,3 +56,31 @@ Ramp generator off its start level before the window
     clocks after sr closes, so a ramp generator driven by the count sat at the
     previous conversion's last level while Cs was first connected to it. The
     count is now loaded when the conversion starts.
+
+Operating point lost under mismatch in cosimulation
+    With the kit's mismatch models every offset, ripple and delay sample failed
+    its operating point (all nodes nan). d_cosim gives 0 on every output until
+    its first evaluation, so every switch was open at the operating point and
+    the top plates had no DC path. The bench-side wrapper now holds the five
+    auto-zero lines high for the first 2 ns, as the logic's asynchronous reset
+    does in silicon.
+
+Offset sigma over the limit: preamplifier output offset
+    The first full sign-off run missed offset_sigma (0.75 mV at tt, 20 samples)
+    and ripple_shift on one sample. On the worst sample the preamplifier's own
+    offset times an A1 of 45 stored 290 mV on Caz, one output sat near 0.51 V
+    with its input device close to triode, and the incremental G at the trip
+    fell from 28 to about 7, so the second stage's and the latch's offsets
+    reached the input. The trip of that sample also moved by 2.4 mV when rampn
+    moved by 20 mV. Attempts, each with 8 samples at tt:
+
+    * input pair 2 x 2 um with the cross pair kept: 0.61 mV, but A1 rose to 134
+      at ff_hot because the cross pair cancels more of a smaller gds;
+    * input pair 1.4 x 2 um with the cross pair kept: 0.94 mV, A1 of 487 at
+      ff_hot;
+    * cross pair removed, input pair 1 x 1 um: 0.60 mV, A1 of 22 at every
+      corner;
+    * cross pair removed, input pair 2 x 2 um: 0.37 mV, A1 of 26 to 29.
+
+    The cross pair is gone. The CMFB loop, which lost the cross pair's current
+    and gained 7 dB of loop gain, is rebalanced around the new pair.

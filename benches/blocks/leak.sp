@@ -46,5 +46,7 @@ let inp_high = 1e12*abs(i(vinp))
 let in2p_high = 1e12*abs(i(vin2p))
 echo "leak_in_high_pa = $&inp_high"
 echo "leak_in2_high_pa = $&in2p_high"
+* CPU time, for the CI log
+rusage time
 .endc
 .end

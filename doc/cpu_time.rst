@@ -1,0 +1,57 @@
+CPU time
+========
+
+The plan counts CI in units of one whole-column transient of 1.5 us and allows
+50 s of one core a unit. Every figure below is ngspice's own analysis time on
+this 8-core machine, one thread a run, for the schematic netlists.
+
+Whole-column unit
+-----------------
+
+One conv run at ss_cold (``signoff sim signoff/liftcolumn.toml conv --corner
+ss_cold``) simulates 6.4 us, three conversions of 64 clocks of sequence and a
+128-count window each. It took 228 s, so one 1.5 us unit costs 53 s at
+ss_cold, slightly over the plan's 50 s. The same run at tt took 162 s (38 s a
+unit).
+
+Simulator tolerance
+-------------------
+
+The runs use Gear integration at reltol 1e-3. At reltol 1e-4, one conv run at
+tt took 377 s against 162 s, with the same three codes (973, 513 and 53). Two
+offset samples at tt stored the same counts at both tolerances (963 and 949, on
+the 1/16 LSB ramp), in 55 s against 117 s each. We keep 1e-3 for that reason,
+and go back to 1e-4 for any run whose figure moves by more than one fine step
+between the two.
+
+Sign-off run
+------------
+
+The whole ``signoff run signoff/liftcolumn.toml`` of the first complete
+schematic took 27.7 minutes of wall time on 8 cores and 212 minutes of CPU time.
+The transients dominate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU time (s)
+     - Longest run (s)
+   * - conv
+     - 3
+     - 688
+     - 237
+   * - offset
+     - 60
+     - 4372
+     - 79
+   * - ripple
+     - 24
+     - 3647
+     - 162
+The delay (24 runs), startup, noise and cmfb decks ran their analyses from a
+control section, where ngspice printed no analysis time in that run. A delay
+run simulates as long as a ripple run. They now end with
+``rusage time``, and CI prints the time of every testbench after the sign-off
+run (benches/post/cputime.tcl).
