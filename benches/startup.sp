@@ -8,6 +8,11 @@
 .param tclk=10n
 .param tramp=1u
 
+* The supply ramp at ss_cold stopped on "timestep too small" at a latch clock
+* edge with the default tolerances. Tighter current and charge tolerances let
+* the step control resolve the edge.
+.option abstol=1e-13 chgtol=1e-16
+
 * SUPPLIES AND REFERENCES
 * Every supply, vcm and ibias rise together over 1 us, so vcm is never
 * faster than vdd.

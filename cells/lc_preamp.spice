@@ -2,8 +2,8 @@
 
 * INPUT PAIR, COMMON-CENTROID QUAD
 * Drawn ABBA, two devices a side. The gate area is held to 1 um2 a device because the gates
-* tunnel about 3.5 pA per um2 into the floating top plates at ff and 85 C, which already puts
-* inp and inn at the 10 pA leakage budget.
+* tunnel about 3.5 pA per um2 into the floating top plates at ff and 85 C. With the switches
+* that leaves inp and inn at 10 pA (13 pA at 1.08 V), the leakage budget.
 xin1a outn inp tail vss sg13_lv_nmos w=1u l=1u
 xin2a outp inn tail vss sg13_lv_nmos w=1u l=1u
 xin2b outp inn tail vss sg13_lv_nmos w=1u l=1u
@@ -30,13 +30,13 @@ xl2b outn vgl vdd vdd sg13_lv_pmos w=1.47u l=1.2u
 
 * OUTPUT BAND LIMIT
 * 40 fF a side is the dominant pole of the common-mode loop and sets tau1 near 18 ns, which
-* also halves the thermal noise that the stage passes above 10 MHz.
+* also cuts the noise that the stage passes above 10 MHz by 40%.
 xbwp outp vss cap_cmim w=5.2u l=5.2u
 xbwn outn vss cap_cmim w=5.2u l=5.2u
 
 * CMFB SENSE PAIRS
-* Each pair compares one output with vcmo on its own tail unit, so a large differential output
-* leaves the sensed common mode alone.
+* Each pair compares one output with vcmo on its own tail unit, so the sensed common mode holds
+* while the outputs swing apart.
 xs1 sense outp cs1 vss sg13_lv_nmos w=1u l=1u       ; low vgs keeps the tails saturated at ss_cold
 xs2 cmfb vcmo cs1 vss sg13_lv_nmos w=1u l=1u
 xs3 sense outn cs2 vss sg13_lv_nmos w=1u l=1u
@@ -47,7 +47,8 @@ xc2 cs2 vbc vss vss sg13_lv_nmos w=1u l=2u
 * SENSE MIRROR
 * The output side of both pairs is mirrored back into cmfb. The sense tails then cancel out of
 * the diode current (their drains follow vcmo, so they run 3% under to 5% over the other units),
-* and the sense gain doubles, which halves the output common-mode spread and scatter.
+* and the sense gain doubles. The output common mode then spreads 9 mV over the corners instead
+* of 25 mV, and its mismatch scatter drops by a third.
 xds sense sense vdd vdd sg13_lv_pmos w=0.5u l=0.8u   ; small, keeps the pole on sense above 200 MHz
 xdm cmfb sense vdd vdd sg13_lv_pmos w=0.5u l=0.8u
 
