@@ -29,7 +29,9 @@ Sign-off run
 
 The whole ``signoff run signoff/liftcolumn.toml`` of the first complete
 schematic took 27.7 minutes of wall time on 8 cores and 212 minutes of CPU time.
-The transients dominate:
+The present schematic took 26.2 minutes, with 11,900 s of ngspice analysis
+time as CI prints it (conv 606 s, offset 3968 s, ripple 3345 s, delay 3216 s,
+startup 787 s, noise and cmfb about 1 s). The first run's transients:
 
 .. list-table::
    :header-rows: 1

@@ -23,10 +23,13 @@ signoff/pending.
        the code is stale or wraps to 1023. A pixel above its reset level never
        trips.
      - fatal
-     - The ramp starts 16 LSB above rampn (pedestal). conv runs 4 clocks past
+     - The ramp runs 16 LSB past rampn (pedestal). conv runs 4 clocks past
        the last step, cnt stops at 0, and the register clears when conv rises and
        stores 0 with valid when no decision came.
-     - lc_reg and lc_seq as written. The black-pixel conversion and the logic
+     - lc_reg and lc_seq as written. Case testbench case_black
+       (tests/cases/black_conv.sp, make cases), rampn at reset, on the
+       preamplifier with its cross pair at tt: a black pixel read 12 and a
+       pixel 5 mV above reset read 6. The logic
        testbench's cases (no decision, decision after the last step, cmp high
        from the first count, no wrap) are not built yet (pending key
        logic_testbench).
@@ -75,7 +78,13 @@ signoff/pending.
        Cs and Cr 300 fF. Noise is run with Cs and Cr ahead of the core and counts
        flicker noise from 16 kHz.
      - blk_core prints G at ff_hot. offset testbench at ff_hot (offset_sigma).
-       noise testbench at the slow corner at 85 C (noise).
+       noise testbench at the slow corner at 85 C (noise). The first cut runs
+       at G of about 14 (14.2 at ss_cold, 14.9 at ff_hot, 12.3 at ff, 1.08 V,
+       85 C), not 20: a weak cross pair that lifted A1 to 45 made the output
+       offset stored on Caz large enough to collapse the incremental gain on
+       some samples, and the offset row was missed (doc/failures.rst). Without
+       it the offset row is met at tt and ss_cold, and the shortfall against
+       the plan stays open in signoff/pending (key plan_gain).
    * - DR6
      - rr closing at clock 31 opens azp with the preamplifier unbalanced by
        rampn's distance from the reset level, and the trip moves by 1 mV for
@@ -86,7 +95,11 @@ signoff/pending.
        preamplifier balanced.
      - conv testbench with rampn 20 mV above reset. Case testbench
        case_rampn (tests/cases/rampn_offset.sp) at dramp of 0, +-5 and
-       +-30 mV, at tt and ss_cold, run by make cases.
+       +-30 mV, at tt and ss_cold, run by make cases. On the preamplifier with
+       its cross pair, tt without mismatch read 0.586 mV at dramp 0, 20 and
+       30 mV (no shift at the 0.05 mV step), but one mismatch sample moved by
+       2.4 mV between 0 and 20 mV. The cases have not been run again on the
+       present preamplifier (pending key cases_rerun).
    * - DR7
      - With diode loads the second stage's output common mode falls to 0.3 to
        0.55 V at ss_cold, and the StrongARM needs 4 to 10 ns against a 5 ns half
@@ -105,8 +118,10 @@ signoff/pending.
      - PMOS-only top-plate switches. A leakage budget of 10 pA on inp and inn
        and 45 pA on in2p and in2n at both ends of their excursion.
      - blk_leak (benches/blocks/leak.sp) at ff_hot and ff at 1.08 V, run by
-       make cases. The full 1024-count conversions at ff_hot are not built yet
-       (pending key full_scale_leakage).
+       make cases: inp and inn 10.5 and 13.6 pA, in2p and in2n under 11 pA, so
+       the inputs miss the plan's 10 pA (pending key input_leakage). The full
+       1024-count conversions at ff_hot are not built yet (pending key
+       full_scale_leakage).
    * - DR9
      - With every control at 0 through reset, the top plates float near 0 V from
        power-up, the pair and the CMFB are off, and the startup row never sees
@@ -122,8 +137,9 @@ signoff/pending.
        are needed, at 15 to 90 s each.
      - minor
      - Short windows for offset, ripple and delay, and a budget of 50 s a unit.
-     - One conv run at ss_cold timed with signoff sim, recorded in the
-       datasheet notes (doc/cpu_time.rst).
+     - One conv run at ss_cold timed with signoff sim: 53 s a 1.5 us unit,
+       recorded in doc/cpu_time.rst. CI prints every testbench's CPU time after
+       the sign-off run.
 
 Second review
 -------------

@@ -82,5 +82,30 @@ Offset sigma over the limit: preamplifier output offset
       corner;
     * cross pair removed, input pair 2 x 2 um: 0.37 mV, A1 of 26 to 29.
 
-    The cross pair is gone. The CMFB loop, which lost the cross pair's current
-    and gained 7 dB of loop gain, is rebalanced around the new pair.
+    These fixed-seed figures are only a guide, because the kit draws mismatch in
+    instance order, so a change in the number of preamplifier devices redraws the
+    second stage and the latch as well. The cross pair is gone and the pair is
+    back at 1 x 1 um, because a 2 x 2 um pair's gate current put 30 to 35 pA on
+    the floating top plates at 85 C. With the rebalanced CMFB below, the full
+    sign-off run gives 0.415 mV at tt and 0.434 mV at ss_cold (20 samples). The
+    offset is now set mostly by the second stage and the latch over a G of
+    about 14.
+
+CMFB margin near 47 degrees without the cross pair
+    Without the cross pair the common-mode loop gained 7 dB of low-frequency
+    gain, and the pole of the load gates (about 220 fF on vgl) sat near the
+    crossing. The loads were shortened to 1.2 um, 40 fF of cap_cmim on each output
+    now sets the dominant pole, and the margin is 60 to 67 degrees.
+
+Output common mode spread of 25 to 30 mV
+    The sense pairs' tails follow vcmo at their drains, the feed units under xq1
+    and xq2 drift from the tail at ss_cold, and the diodes run at a different
+    source-drain voltage from the loads. A PMOS mirror now returns the output
+    side of both sense pairs into the CMFB node, which cancels the sense tails
+    and doubles the sense gain. The spread is 8.5 mV over the corners.
+
+Start-up stopped at ss_cold
+    The start-up testbench stopped with "timestep too small" at a latch clock
+    edge 2.44 us into the run at ss_cold, with the preamplifier static. The deck
+    now sets abstol to 1e-13 A and chgtol to 1e-16 C, and the run settles in
+    1.16 us.

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] runlog.tcl]
 namespace eval conv {
     # Fixed delay count, measured once at tt and used at every corner. The
     # schematic's conv run at tt read 973, 513 and 53 against ideal codes of
-    # 975, 515 and 55.
+    # 975, 515 and 55. The present schematic reads 973, 512 and 52 there.
     variable delay_count 2
     variable tolerance 2
 }

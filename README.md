@@ -37,23 +37,29 @@ and never runs past the end of the ramp.
 ## Results
 
 All figures come from the schematic (cells/*.spice with estimated wire loads),
-simulated by `signoff`. lc_core is not drawn yet, so the rows that the
-specification takes on the extracted core are judged on the schematic and stay
-open in signoff/pending.
+from the whole sign-off run that CI makes (`signoff run signoff/liftcolumn.toml`,
+at every corner and with 20 or 8 fixed-seed mismatch samples where a row asks
+for them). lc_core is not drawn yet, so the rows that the specification takes
+on the extracted core are judged on the schematic and stay open in
+signoff/pending.
 
-| row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| levels converted (conv) | 3 | 3 | 3 | 3 | `make conv` and `signoff sim ... conv --corner ss_cold,ff_hot` |
-| code error after 2 delay counts | 1 at tt, 2 at corners | 0 LSB | 0 LSB | 1 LSB | same runs |
-| column power | 90 uW at tt | 76 uW | 66 uW | 96 uW | same runs |
-| offset sigma after auto-zero | 0.6 mV (0.4 stretch) | 0.35 mV | | | `signoff sim ... offset --corner tt --samples 4` |
-| comparator noise, estimate | 350 uV | 242 uV (27 C), 279 uV (85 C) | 259 uV (27 C), 293 uV (85 C) | | `signoff sim ... noise --corner tt,ss_cold` |
-| CMFB phase margin | 50 deg | 59.8 deg | 60.0 deg | 61.4 deg | `signoff sim ... cmfb` |
-| start-up to 2% | 2 us | 1.15 us | 1.16 us | 1.18 us | `signoff sim ... startup` |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pixel levels converted (conv) | 3 | 3 | 3 | 3 |
+| code error after the fixed delay count of 2 | 1 LSB at tt, 2 at corners | 1 LSB | 1 LSB | 1 LSB |
+| column power | 90 uW at tt | 80 uW | 67 uW | 96 uW |
+| residual offset sigma, 20 samples | 0.6 mV (0.4 stretch) | 0.415 mV | 0.434 mV | 0.469 mV |
+| code shift under 40 mV of 100 MHz ripple, 8 samples | 1 LSB | 0.19 LSB | 0.13 LSB | 0.44 LSB |
+| CMFB phase margin | 50 deg | 61.2 deg | 63.7 deg | 59.6 deg |
+| start-up to 2% | 2 us | 1.15 us | 1.16 us | 1.17 us |
+| comparator noise at 85 C, estimate | 350 uV | 277 uV | 280 uV | |
+| delay less the typical nominal, 8 samples (stretch) | +-5 ns | | 3.65 ns worst over the corners | |
 
-The whole of `signoff run signoff/liftcolumn.toml`, with every corner and
-mismatch sample, is what CI runs; its table lands in
-build/signoff/liftcolumn/spec/table.md. The CPU time of a run is in
+The codes at tt were 973, 512 and 52 against ideal codes of 975, 515 and 55.
+The noise figure is an estimate from .noise, counted twice for auto-zero, plus
+the sampled kT/C of Cs, Cr and Caz, because ngspice has no periodic noise
+analysis. The whole table of the last run lands in
+build/signoff/liftcolumn/spec/table.md, and the CPU time of the run in
 doc/cpu_time.rst.
 
 ## Tools
