@@ -83,7 +83,7 @@ signoff/pending.
        85 C), not 20: a weak cross pair that lifted A1 to 45 made the output
        offset stored on Caz large enough to collapse the incremental gain on
        some samples, and the offset row was missed (doc/failures.rst). Without
-       it the offset row is met at tt and ss_cold, and the shortfall against
+       it the offset row is met at every corner (0.469 mV worst, at ff_hot), and the shortfall against
        the plan stays open in signoff/pending (key plan_gain).
    * - DR6
      - rr closing at clock 31 opens azp with the preamplifier unbalanced by

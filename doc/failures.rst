@@ -87,7 +87,8 @@ Offset sigma over the limit: preamplifier output offset
     second stage and the latch as well. The cross pair is gone and the pair is
     back at 1 x 1 um, because a 2 x 2 um pair's gate current put 30 to 35 pA on
     the floating top plates at 85 C. With the rebalanced CMFB below, the full
-    sign-off run gives 0.415 mV at tt and 0.434 mV at ss_cold (20 samples). The
+    sign-off run gives 0.415 mV at tt, 0.434 mV at ss_cold and 0.469 mV at
+    ff_hot (20 samples). The
     offset is now set mostly by the second stage and the latch over a G of
     about 14.
 
