@@ -2,7 +2,7 @@
 
 CONFIG := signoff/liftcolumn.toml
 
-.PHONY: all ci signoff test conv cases blocks pending clean
+.PHONY: all ci signoff test conv cases blocks crossings pending clean
 
 all: logic
 
@@ -27,6 +27,29 @@ blocks:
 	mkdir -p $(RUNS)
 	signoff sim $(CONFIG) blk_core --corner tt,ss_cold,ff_hot | tee $(RUNS)/blk_core.log
 	signoff sim $(CONFIG) blk_back --corner tt,ss_cold,ff_hot | tee $(RUNS)/blk_back.log
+
+# Conv and the shortest block testbenches where the ranges cross: ss and ff at
+# 1.08 V and 85 C, fs and sf at 1.2 V and 27 C. The skewed corners live in a
+# configuration outside signoff/, so CI never runs its rows there. signoff
+# refuses --at vddd for a deck without a digital supply, so blk_core and
+# blk_leak run apart at 1.08 V. The last step writes the logs up as the
+# crossings note.
+CROSSINGS := signoff sim benches/crossings.toml
+HOT := --corner ss_cold,ff_hot --at vdd=1.08 --at temp=85
+CROSSINGS_HOT := $(CROSSINGS) conv blk_back -j 3 $(HOT) --at vddd=1.08 --out $(RUNS)/crossings_hot
+CROSSINGS_HOT_ANALOG := $(CROSSINGS) blk_core blk_leak -j 3 $(HOT) --out $(RUNS)/crossings_hot_analog
+CROSSINGS_SKEW := $(CROSSINGS) conv blk_core blk_back blk_leak -j 3 --corner fs,sf --out $(RUNS)/crossings_skew
+CROSSING_LOGS := $(RUNS)/crossings_hot.log $(RUNS)/crossings_hot_analog.log $(RUNS)/crossings_skew.log
+
+crossings: logic
+	mkdir -p $(RUNS)
+	echo '$$ $(CROSSINGS_HOT)' > $(RUNS)/crossings_hot.log
+	$(CROSSINGS_HOT) | tee -a $(RUNS)/crossings_hot.log
+	echo '$$ $(CROSSINGS_HOT_ANALOG)' > $(RUNS)/crossings_hot_analog.log
+	$(CROSSINGS_HOT_ANALOG) | tee -a $(RUNS)/crossings_hot_analog.log
+	echo '$$ $(CROSSINGS_SKEW)' > $(RUNS)/crossings_skew.log
+	$(CROSSINGS_SKEW) | tee -a $(RUNS)/crossings_skew.log
+	tclsh benches/post/crossings.tcl benches/crossings.toml doc/crossings.rst $(CROSSING_LOGS)
 
 # SIGN-OFF
 signoff: logic

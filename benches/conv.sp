@@ -10,6 +10,7 @@
 .param dramp=0.02
 .param vrampn={vrst+dramp}
 
+
 * PIXEL LEVELS AND WINDOWS
 * A level is the pixel's signal below its reset level, in LSB. The window
 * start puts the ideal trip step ceil(1008 - level) well inside the window.

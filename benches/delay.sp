@@ -13,12 +13,17 @@
 
 * RAMPS
 * The first conversion finds this sample's own trip on a ramp of 1/16 LSB a
-* clock. The second runs the same window at 1 LSB a clock, -64 to +63 LSB about
-* the ideal trip, and is timed against the line through its step midpoints.
+* clock, -3.25 to +3.2 LSB about the ideal trip. The second runs at 1 LSB a
+* clock, -32 to +15 LSB about the ideal trip, and is timed against the line
+* through its step midpoints. The second stage's output sits at its limit
+* from about 25 LSB below the trip, so the crossing is timed as in a full
+* conversion.
 .param level=500.3
-.param fine={lsb/16} zero=959 window=128
-.param n1=10 n2={n1+64+window+8} nend={n2+64+window+8}
+.param fine={lsb/16} zero1=971 window1=104
+.param zero2=991 window2=48
+.param n1=10 n2={n1+64+window1+8} nend={n2+64+window2+8}
 .param tswitch={(n2-4)*tclk}
+.func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -34,8 +39,25 @@ vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 vreset rst_n 0 pwl(0 0 {5*tclk-tclk/2} 0 {5*tclk-tclk/2+100p} {vddd})
 vstart start 0 pwl(0 0 {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0
 + {(n2-0.5)*tclk} 0 {(n2-0.5)*tclk+100p} {vddd} {(n2+0.5)*tclk} {vddd} {(n2+0.5)*tclk+100p} 0)
-xwindow ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 vddd 0
-+ lc_bench_window start=0 length={window}
+
+* WINDOWS
+* Both start at count 1023. The length bits switch with the ramp step, before
+* the second start latches them. The lengths carry half a count so that floor()
+* never sits on an integer.
+xwindow ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 wlx0 wlx1 wlx2 wlx3 wlx4 wlx5 wlx6 wlx7 wlx8 wlx9 wlx10 vddd 0
++ lc_bench_window start=0 length=0
+vlength length 0 pwl(0 {window1+0.5} {tswitch} {window1+0.5} {tswitch+1n} {window2+0.5})
+bwl0 wl0 0 v={vddd*bit(v(length), 0)}
+bwl1 wl1 0 v={vddd*bit(v(length), 1)}
+bwl2 wl2 0 v={vddd*bit(v(length), 2)}
+bwl3 wl3 0 v={vddd*bit(v(length), 3)}
+bwl4 wl4 0 v={vddd*bit(v(length), 4)}
+bwl5 wl5 0 v={vddd*bit(v(length), 5)}
+bwl6 wl6 0 v={vddd*bit(v(length), 6)}
+bwl7 wl7 0 v={vddd*bit(v(length), 7)}
+bwl8 wl8 0 v={vddd*bit(v(length), 8)}
+bwl9 wl9 0 v={vddd*bit(v(length), 9)}
+bwl10 wl10 0 v={vddd*bit(v(length), 10)}
 
 xlogic clk rst_n start cmp ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
@@ -52,10 +74,11 @@ rpix pix col 4k
 ccol col 0 1p
 
 * RAMP
-* The step size changes from fine to one LSB between the conversions, while sr is open.
+* The step size and the count of the ideal trip change between the conversions, while sr is open.
 vscale scale 0 pwl(0 {fine} {tswitch} {fine} {tswitch+1n} {lsb})
+vzero zero 0 pwl(0 {zero1} {tswitch} {zero1} {tswitch+1n} {zero2})
 brampp rampsrc 0 v={vrampn - level*lsb - v(scale)*((v(cnt0) + 2*v(cnt1) + 4*v(cnt2) + 8*v(cnt3) + 16*v(cnt4)
-+ + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9))/vddd - zero)}
++ + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9))/vddd - v(zero))}
 rrampp rampsrc rampp 500
 crampp rampp 0 1p
 vrampn rampnsrc 0 {vrampn}
@@ -73,6 +96,7 @@ bramp ramp 0 v={v(rampsrc) - vrampn + level*lsb}
 * Times for the control section, which sees no .param
 .csparam tstop={nend*tclk}
 .csparam tfine={(n1+64+4)*tclk}
+.csparam tfineend={(n1+64+window1)*tclk}
 .csparam tconv1={(n2-1)*tclk}
 .csparam tconv2={(nend-1)*tclk}
 .csparam ifirst={floor((n2+64+1)*tclk/0.2n)}
@@ -87,7 +111,14 @@ meas tran tzero when v(xcol.o2p)=v(xcol.o2n) rise=1 td=$&tfine
 meas tran trip find v(ramp) at=$&tzero
 meas tran code_1 find v(code) at=$&tconv1
 meas tran code_2 find v(code) at=$&tconv2
-echo "trip = $&trip" > delay_trip.txt
+
+* A sample that does not cross inside the fine window would take its trip from
+* the next auto-zero, so its trip record is left unreadable.
+if tzero lt tfineend
+  echo "trip = $&trip" > delay_trip.txt
+else
+  echo "trip = outside" > delay_trip.txt
+end
 
 * Staircase run, resampled on the 0.2 ns step and cut to the second window
 linearize v(ramp) v(xcol.o2p) v(xcol.o2n)

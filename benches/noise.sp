@@ -36,9 +36,9 @@ crampn rampn 0 1p
 * COMPARATOR
 xsample col rampp rampn vcm inp inn off off on on off off vdd 0 lc_sample
 xcore inp inn in2p in2n vcmo vbn vbc vb2 off vdd 0 lc_core
-xgain2 in2p in2n o2p o2n vbn2 vdd 0 lc_gain2
-xlatch o2p o2n on cmp cmpb vdd 0 lc_latch
-xbias ibias vbn vbc vbn2 vcmo vb2 vdd 0 lc_bias
+xgain2 in2p in2n o2p o2n vbn2 vb3 off vdd 0 lc_gain2
+xlatch o2p o2n on off cmp cmpb vdd 0 lc_latch
+xbias ibias vbn vbc vbn2 vcmo vb2 vb3 vdd 0 lc_bias
 
 * WIRE LOADS
 * As in the column netlist.
@@ -50,36 +50,63 @@ xwo2p o2p 0 cparasitic c=3f
 xwo2n o2n 0 cparasitic c=3f
 
 * FLOATING NODES
-* 10 GOhm gives the open top plates and in2p, in2n the levels that the switches
-* left on them, for the operating point alone. A larger value loses against
-* ngspice's gmin to ground. Its noise above 16 kHz is about 5 uV on these nodes.
-rholdp inp vcm 10G
-rholdn inn vcm 10G
-rhold2p in2p vb2 10G
-rhold2n in2n vb2 10G
+* The open top plates, in2p, in2n and the storage nodes o2p, o2n are tied to the levels that
+* their switches left on them through 1 GH. At DC that is a short, so the gate leakage can not
+* pull them off (through 10 GOhm it left the top plates at 0.69 to 0.76 V). At 16 kHz it is
+* 100 TOhm against at most 250 MOhm of node capacitance, and an inductor makes no noise.
+lholdp inp vcm 1e9
+lholdn inn vcm 1e9
+lhold2p in2p vb2 1e9
+lhold2n in2n vb2 1e9
+lhold3p o2p vb3 1e9
+lhold3n o2n vb3 1e9
+
+* CAPACITANCE METERS
+* 1 A at 100 kHz into a node reads its capacitance, wiring and Miller terms included. Each
+* node is driven alone with its partner quiet, as each switch samples its own node.
+iinjp 0 inp dc 0 ac 0
+iinj2p 0 in2p dc 0 ac 0
 
 .control
 op
-let cs = @c.xsample.xcs.c1[capacitance]
-let caz = @c.xcore.xaz.xcazp.c1[capacitance]
+let inp_mv = v(inp)*1e3
+let inn_mv = v(inn)*1e3
+let in2p_mv = v(in2p)*1e3
+let in2n_mv = v(in2n)*1e3
+echo "inp_mv = $&inp_mv"
+echo "inn_mv = $&inn_mv"
+echo "in2p_mv = $&in2p_mv"
+echo "in2n_mv = $&in2n_mv"
 
-* Gains and capacitive divisions at 100 kHz, far above the hold resistors' corner
+* GAINS AND DIVISION
+* At 100 kHz, far above the holds' resonance and below every pole
 ac lin 1 100k 100k
 let gain_out = mag(v(o2p) - v(o2n))
 let gain_in2 = mag(v(in2p) - v(in2n))
 let division = mag(v(inp))/mag(v(xsample.bots))
-let division2 = mag(v(in2p))/mag(v(xcore.outp))
-let cnode = op1.cs/division
-let cin2 = op1.caz/division2
-echo "cs_f = $&op1.cs"
-echo "cnode_f = $&cnode"
-echo "cin2_f = $&cin2"
 echo "gain_out = $&gain_out"
 echo "gain_in2 = $&gain_in2"
+echo "division = $&division"
+
+* NODE CAPACITANCES
+alter vrampp ac=0
+alter iinjp ac=1
+ac lin 1 100k 100k
+let inp_susceptance = imag(1/v(inp))
+echo "inp_susceptance_s = $&inp_susceptance"
+alter iinjp ac=0
+alter iinj2p ac=1
+ac lin 1 100k 100k
+let in2p_susceptance = imag(1/v(in2p))
+let meter_freq = real(frequency)
+echo "in2p_susceptance_s = $&in2p_susceptance"
+echo "meter_freq_hz = $&meter_freq"
+alter iinj2p ac=0
+alter vrampp ac=1
 
 * Circuit noise from the auto-zero corner up
+* The integrated plot is the current one after noise, and its number follows the ac runs.
 noise v(o2p, o2n) vrampp dec 20 16k 10g
-setplot noise2
 echo "onoise_v = $&onoise_total"
 * CPU time, for the CI log
 rusage time

@@ -12,9 +12,11 @@
 .param vrampn={vrst+dramp}
 
 * FINE RAMP
-* 1/16 LSB a clock over 128 clocks, from -4 to +3.9 LSB about the dark trip.
-* The ideal trip is the count where the ramp first reaches rampn.
-.param fine={lsb/16} zero=959 window=128
+* 1/8 LSB a clock over 60 clocks, from -3.5 to +3.9 LSB about the dark trip.
+* The ideal trip is the count where the ramp first reaches rampn. The samples
+* trip within about 2 LSB of it and store their count about 2 clocks later,
+* so the window reaches further above the ideal than below it.
+.param fine={lsb/8} zero=995 window=60
 .param n1=10 nend={n1+64+window+8}
 
 * SUPPLIES AND REFERENCES

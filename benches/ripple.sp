@@ -1,4 +1,4 @@
-* liftcolumn trip shift under supply ripple, mid-scale pixel on a fine ramp
+* liftcolumn trip shift under supply ripple and the counter's droop, mid-scale pixel on a fine ramp
 
 .include $ROOT/cells/liftcolumn.spice
 .include $ROOT/benches/lib/logic.sp
@@ -11,22 +11,32 @@
 .param dramp=0.02
 .param vrampn={vrst+dramp}
 
+
 * FINE RAMP
-* 1/16 LSB a clock over 128 clocks, from -4 to +3.9 LSB about the trip of a
-* mid-scale level, so the shift is resolved well below one code.
+* 1/8 LSB a clock over 60 clocks, from 3.1 LSB below to 4.25 LSB above the ideal trip of a
+* mid-scale level. The trip sits about 1 LSB above the ideal at typical (two counts of
+* latency and the top plates' charge), so the window leans up to hold 3 sigma of offset and
+* the shift of either ripple.
 .param level=500.3
-.param fine={lsb/16} zero=959 window=128
-.param n1=10 n2={n1+64+window+8} nend={n2+64+window+8}
+.param fine={lsb/8} zero=998 window=60
+.param span={64+window+8}
+.param n1=10 n2={n1+span} n3={n2+span} nend={n3+span}
 
 * RIPPLE
-* 40 mV peak to peak at 100 MHz on the column supply through 10 Ohm of grid,
-* edges on the clock's, from a few clocks before the second conversion.
-.param tripple={(n2-5)*tclk}
+* 40 mV peak to peak at 100 MHz on the column supply through 10 Ohm of grid, edges on the
+* clock's. The centred square is high in the clock's high half and runs from a few clocks
+* before the second conversion to a few before the third, so auto-zero stores part of it.
+* The droop is the counter's own: 0 to -40 mV in each high half, from the first decrement of
+* cnt in the third conversion on, which pulls the mean supply down while the ramp runs.
+.param tcentred={(n2-5)*tclk} tcentred_end={(n3-3)*tclk}
+.param tdroop={(n3+65)*tclk}
 
 * SUPPLIES AND REFERENCES
 vdd vddclean 0 {vdd}
-vsquare vddsquare vddclean pulse(0 0.04 {tripple} 100p 100p {tclk/2-100p} {tclk})
-vcentre vddsrc vddsquare pwl(0 0 {tripple-2n} 0 {tripple-1n} -0.02)
+vsquare square 0 pulse(0 1 0 100p 100p {tclk/2-100p} {tclk})
+vcentred centred 0 pwl(0 0 {tcentred-2n} 0 {tcentred-1n} 1 {tcentred_end-2n} 1 {tcentred_end-1n} 0)
+vdroop droop 0 pwl(0 0 {tdroop-2n} 0 {tdroop-1n} 1)
+bripple vddsrc vddclean v={0.04*((v(square) - 0.5)*v(centred) - v(square)*v(droop))}
 rgrid vddsrc vdd 10
 vddd vddd 0 {vddd}
 vcmsrc vcmsrc 0 0.8
@@ -39,7 +49,8 @@ cibias ibias 0 1p
 vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 vreset rst_n 0 pwl(0 0 {5*tclk-tclk/2} 0 {5*tclk-tclk/2+100p} {vddd})
 vstart start 0 pwl(0 0 {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0
-+ {(n2-0.5)*tclk} 0 {(n2-0.5)*tclk+100p} {vddd} {(n2+0.5)*tclk} {vddd} {(n2+0.5)*tclk+100p} 0)
++ {(n2-0.5)*tclk} 0 {(n2-0.5)*tclk+100p} {vddd} {(n2+0.5)*tclk} {vddd} {(n2+0.5)*tclk+100p} 0
++ {(n3-0.5)*tclk} 0 {(n3-0.5)*tclk+100p} {vddd} {(n3+0.5)*tclk} {vddd} {(n3+0.5)*tclk+100p} 0)
 xwindow ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 vddd 0
 + lc_bench_window start=0 length={window}
 
@@ -50,10 +61,11 @@ xlogic clk rst_n start cmp ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vddd 0 lc_bench_logic
 
 * PIXEL
-* Both conversions see the same level, transferred at clock 32 of each.
+* Every conversion sees the same level, transferred at clock 32 of each.
 vpix pix 0 pwl(0 {vrst}
 + {(n1+32)*tclk} {vrst} {(n1+32)*tclk+1n} {vrst-level*lsb} {(n2-2)*tclk} {vrst-level*lsb} {(n2-2)*tclk+1n} {vrst}
-+ {(n2+32)*tclk} {vrst} {(n2+32)*tclk+1n} {vrst-level*lsb})
++ {(n2+32)*tclk} {vrst} {(n2+32)*tclk+1n} {vrst-level*lsb} {(n3-2)*tclk} {vrst-level*lsb} {(n3-2)*tclk+1n} {vrst}
++ {(n3+32)*tclk} {vrst} {(n3+32)*tclk+1n} {vrst-level*lsb})
 rpix pix col 4k
 ccol col 0 1p
 
@@ -78,8 +90,10 @@ bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) +
 
 .meas tran code_1 find v(code) at={(n2-1)*tclk}
 .meas tran valid_1 find v(valid) at={(n2-1)*tclk}
-.meas tran code_2 find v(code) at={(nend-1)*tclk}
-.meas tran valid_2 find v(valid) at={(nend-1)*tclk}
+.meas tran code_2 find v(code) at={(n3-1)*tclk}
+.meas tran valid_2 find v(valid) at={(n3-1)*tclk}
+.meas tran code_3 find v(code) at={(nend-1)*tclk}
+.meas tran valid_3 find v(valid) at={(nend-1)*tclk}
 .meas tran zero_count param={zero}
 .meas tran first_count param={1023}
 .meas tran window_counts param={window}

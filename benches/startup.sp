@@ -55,12 +55,36 @@ crampn rampn 0 1p
 * COLUMN
 xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftcolumn
 
+* TAIL METERS
+* One unit of each tail, outside the cells because the extracted core has no device names to
+* probe. Its gate and drain follow vbn (vbn2) and the tail's voltage through 10 ns, so the
+* latch's kickback at each clock edge does not reach the meter as displacement current.
+emeterpreg meterpregs 0 xcol.vbn 0 1
+rmeterpreg meterpregs meterpreg 10k
+cmeterpreg meterpreg 0 1p
+emeterpret meterprets 0 xcol.xcore.xpre.tail 0 1
+rmeterpret meterprets meterpret 10k
+cmeterpret meterpret 0 1p
+emeterpre meterpres 0 meterpret 0 1
+vmeterpre meterpres meterpred 0
+xmeterpre meterpred meterpreg 0 0 sg13_lv_nmos w=1u l=2u
+
+emetergain2g metergain2gs 0 xcol.vbn2 0 1
+rmetergain2g metergain2gs metergain2g 10k
+cmetergain2g metergain2g 0 1p
+emetergain2t metergain2ts 0 xcol.xgain2.tail 0 1
+rmetergain2t metergain2ts metergain2t 10k
+cmetergain2t metergain2t 0 1p
+emetergain2 metergain2s 0 metergain2t 0 1
+vmetergain2 metergain2s metergain2d 0
+xmetergain2 metergain2d metergain2g 0 0 sg13_lv_nmos w=1u l=2u
+
 .control
-save v(xcol.xcore.outp) v(xcol.xcore.outn) @n.xcol.xcore.xpre.xt1.nsg13_lv_nmos[ids] @n.xcol.xgain2.xt1.nsg13_lv_nmos[ids]
+save v(xcol.xcore.outp) v(xcol.xcore.outn) i(vmeterpre) i(vmetergain2)
 tran 1n 3u
 let out_cm = (v(xcol.xcore.outp) + v(xcol.xcore.outn))/2
-let preamp_tail = @n.xcol.xcore.xpre.xt1.nsg13_lv_nmos[ids]
-let gain2_tail = @n.xcol.xgain2.xt1.nsg13_lv_nmos[ids]
+let preamp_tail = i(vmeterpre)
+let gain2_tail = i(vmetergain2)
 wrdata startup.dat out_cm preamp_tail gain2_tail
 * CPU time, for the CI log
 rusage time

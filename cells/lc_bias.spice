@@ -1,4 +1,4 @@
-.subckt lc_bias ibias vbn vbc vbn2 vcmo vb2 vdd vss
+.subckt lc_bias ibias vbn vbc vbn2 vcmo vb2 vb3 vdd vss
 
 * INPUT DIODE
 * Every NMOS current source of the column is a copy of this unit at 2 uA. Its
@@ -15,12 +15,15 @@ xcbn vbn vss cap_cmim w=8u l=8u               ; 100 fF against the tail's drain 
 xcbc vbc vss cap_cmim w=8u l=8u
 xcbn2 vbn2 vss cap_cmim w=8u l=8u
 
-* PREAMPLIFIER OUTPUT LEVEL
+* PREAMPLIFIER OUTPUT LEVEL AND LATCH INPUT LEVEL
 * A ratio of rhigh tracks vdd, which keeps the preamplifier's loads and the CMFB
-* tails in saturation from 1.08 to 1.32 V. It draws about 1.8 uA.
-xr1 vdd vcmo vss rhigh w=0.5u l=100u       ; 5/12 of vdd
+* tails in saturation from 1.08 to 1.32 V. It draws about 1.8 uA. vb3 is the latch's
+* input common mode while the second stage stores its offset.
+xr1 vdd vb3 vss rhigh w=0.5u l=72u         ; vb3 0.84 V at 1.2 V, 0.7 of vdd
+xr3 vb3 vcmo vss rhigh w=0.5u l=28u
 xr2 vcmo vss vss rhigh w=0.5u l=140u       ; vcmo 0.70 V at 1.2 V
 xcmo vcmo vss cap_cmim w=8u l=8u            ; 100 fF holds vcmo against the sense pairs' kickback
+xcb3 vb3 vss cap_cmim w=8u l=8u             ; the latch kicks vb3 through the closed storage switches
 
 * SECOND-STAGE INPUT LEVEL
 * vb2 copies the second stage's input device at its own current density, on a

@@ -1,8 +1,13 @@
-.subckt lc_latch o2p o2n clk cmp cmpb vdd vss
+.subckt lc_latch o2p o2n clk azo cmp cmpb vdd vss
 
-* CLOCK INVERTER
-XIP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u       ; drives the tail and four precharge gates
-XIN clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
+* CLOCK GATE
+* The latch rests in precharge while azo is high. Its inputs then sit on vb3 together, and a
+* StrongARM that evaluates exactly balanced inputs resolves only on noise, which the simulator
+* does not have. It also keeps the kickback off o2p, o2n at the instant their storage opens.
+XIP1 clkm clk vdd vdd sg13_lv_pmos w=4u l=0.13u      ; two in series drive the tail and four precharge gates
+XIP2 clkb azo clkm vdd sg13_lv_pmos w=4u l=0.13u
+XIN1 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
+XIN2 clkb azo vss vss sg13_lv_nmos w=1u l=0.13u
 
 * STRONGARM
 XMT tail clkb vss vss sg13_lv_nmos w=2u l=0.13u      ; stronger than the pair, so it never limits

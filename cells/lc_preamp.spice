@@ -34,6 +34,14 @@ xl2b outn vgl vdd vdd sg13_lv_pmos w=1.47u l=1.2u
 xbwp outp vss cap_cmim w=5.2u l=5.2u
 xbwn outn vss cap_cmim w=5.2u l=5.2u
 
+* OUTPUT CLAMP
+* Antiparallel diodes hold outp and outn within about 0.2 V of each other's mirror image at
+* ff_hot (0.24 V at ss_cold). A dark conversion starts 0.66 V below the trip, and without the
+* clamp the outputs rail for microseconds, drive in2p to a few mV through Caz and let the
+* auto-zero switches leak. Off near balance: a few nS at ff_hot against the 4.5 uS output.
+xk1 outp outp outn vss sg13_lv_nmos w=2u l=0.5u
+xk2 outn outn outp vss sg13_lv_nmos w=2u l=0.5u
+
 * CMFB SENSE PAIRS
 * Each pair compares one output with vcmo on its own tail unit, so the sensed common mode holds
 * while the outputs swing apart.

@@ -15,9 +15,9 @@ xbcmpb cmpb_o cmpb_l vddd vss sg13g2_buf_2     ; dummy, keeps the latch's output
 * BLOCKS
 xsample col rampp rampn vcm inp inn rs_l ss_l rr_l sr_l azp_l azn_l vdd vss lc_sample
 xcore inp inn in2p in2n vcmo vbn vbc vb2 azo_l vdd vss lc_core
-xgain2 in2p in2n o2p o2n vbn2 vdd vss lc_gain2
-xlatch o2p o2n clk_l cmp_l cmpb_l vdd vss lc_latch
-xbias ibias vbn vbc vbn2 vcmo vb2 vdd vss lc_bias
+xgain2 in2p in2n o2p o2n vbn2 vb3 azo_l vdd vss lc_gain2
+xlatch o2p o2n clk_l azo_l cmp_l cmpb_l vdd vss lc_latch
+xbias ibias vbn vbc vbn2 vcmo vb2 vb3 vdd vss lc_bias
 
 * WIRE LOADS
 * Estimated for a 10 um column about 150 um tall. Control lines run the full height.
@@ -43,4 +43,5 @@ xwvbc vbc vss cparasitic c=10f
 xwvbn2 vbn2 vss cparasitic c=10f
 xwvcmo vcmo vss cparasitic c=10f
 xwvb2 vb2 vss cparasitic c=10f
+xwvb3 vb3 vss cparasitic c=10f
 .ends liftcolumn

@@ -195,6 +195,39 @@ test delay-no-folder "SIGNOFF_DIR unset fails" -body {
     set code
 } -result 1
 
+# DECK GEOMETRY
+# The slow ramp resolves the trip to 1/16 LSB and covers 3 LSB either side of the
+# ideal trip after the 4 clocks that the trip search skips. The 1 LSB ramp starts
+# where the second stage's output sits at its limit and runs on past the trip.
+proc deck_params {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {- name value} [regexp -all -inline {(\w+)=(\{[^\}]*\}|\S+)} [join [regexp -all -inline -line {^\.param .*$} $text]]] {
+        dict set found $name $value
+    }
+    return $found
+}
+set deck [deck_params [file join $root benches delay.sp]]
+regexp {^\{lsb/(\d+)\}$} [dict get $deck fine] -> division
+
+test delay-deck-fine "slow ramp of 1/16 LSB a clock or slower" -body {
+    expr {$division >= 16}
+} -result 1
+
+test delay-deck-first "slow window 3 LSB either side of the ideal trip" -body {
+    set zero [dict get $deck zero1]
+    set last [expr {1023 - [dict get $deck window1] + 1}]
+    list [expr {1023 - $zero - 4 >= 3 * $division}] [expr {$zero - $last >= 3 * $division}]
+} -result {1 1}
+
+test delay-deck-second "1 LSB window from 32 LSB below to 8 LSB above the ideal trip" -body {
+    set zero [dict get $deck zero2]
+    set last [expr {1023 - [dict get $deck window2] + 1}]
+    list [expr {1023 - $zero >= 32}] [expr {$zero - $last >= 8}]
+} -result {1 1}
+
 file delete -force $work
 set failed $::tcltest::numTests(Failed)
 cleanupTests

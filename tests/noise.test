@@ -27,39 +27,62 @@ test noise-6 {a node smaller than Cs is garbled} -body {
 test noise-7 {a garbled figure} -body {
     noise::total_uv nan 30.0 300e-15 358e-15 128e-15 25.0 27
 } -returnCodes error -match glob -result {*not a number*}
-test noise-8 {a missing figure fails the script} -body {
-    set folder [makeDirectory noiserun]
-    set handle [open [file join $folder run.log] w]
-    puts $handle "onoise_v = 1e-4\ngain_out = 100\ncs_f = 3e-13\ncnode_f = 3.6e-13"
-    close $handle
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_TEMP) 27
-    set result [catch {exec tclsh benches/post/noise.tcl 2>@1} output]
-    removeDirectory noiserun
-    list $result $output
-} -match glob -result {1 *cin2_f*}
+# NODE CAPACITANCES
+# 358 fF at 100 kHz has a susceptance of 2 pi 1e5 358e-15 = 224.94 nS.
+set b358 [expr {2*acos(-1)*1e5*358e-15}]
+test noise-8 {a 358 fF node at 100 kHz} {
+    format %.2f [expr {1e15*[noise::capacitance $b358 1e5]}]
+} 358.00
+test noise-9 {the same susceptance at half the frequency is twice the capacitance} {
+    format %.2f [expr {1e15*[noise::capacitance $b358 5e4]}]
+} 716.00
+test noise-10 {Cs from the division, Caz node on its own} {
+    lassign [noise::capacitances 0.838 $b358 [expr {$b358/2.8}] 1e5] cs cnode cin2
+    list [format %.1f [expr {$cs*1e15}]] [format %.1f [expr {$cnode*1e15}]] [format %.1f [expr {$cin2*1e15}]]
+} {300.0 358.0 127.9}
+test noise-11 {an inductive node fails} -body {
+    noise::capacitance [expr {-$b358}] 1e5
+} -returnCodes error -match glob -result {*not capacitive*}
+test noise-12 {an open node fails} -body {
+    noise::capacitance 0 1e5
+} -returnCodes error -match glob -result {*not capacitive*}
+test noise-13 {a division above 1 fails} -body {
+    noise::capacitances 1.2 $b358 $b358 1e5
+} -returnCodes error -match glob -result {*division*}
+test noise-14 {a garbled susceptance fails} -body {
+    noise::capacitances 0.838 2.2x-7 $b358 1e5
+} -returnCodes error -match glob -result {*not a number*}
 
-test noise-9 {figures from a log at the run's temperature} -body {
+# FIGURES FROM A LOG
+proc run_with {text temp} {
     set folder [makeDirectory noiserun]
     set handle [open [file join $folder run.log] w]
-    puts $handle "onoise_v = 0\ngain_out = 100\ncs_f = 3e-13\ncnode_f = 3.58e-13\ncin2_f = 1e-13\ngain_in2 = 1e6"
+    puts $handle $text
     close $handle
     set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_TEMP) 85
+    if {$temp eq ""} {
+        unset -nocomplain ::env(SIGNOFF_TEMP)
+    } else {
+        set ::env(SIGNOFF_TEMP) $temp
+    }
     set result [catch {exec tclsh benches/post/noise.tcl 2>@1} output]
     removeDirectory noiserun
-    list $result [regexp {vn_uv = 198\.} $output]
-} -result {0 1}
-test noise-10 {no temperature fails} -body {
-    set folder [makeDirectory noiserun]
-    set handle [open [file join $folder run.log] w]
-    puts $handle "onoise_v = 0\ngain_out = 100\ncs_f = 3e-13\ncnode_f = 3.58e-13\ncin2_f = 1e-13\ngain_in2 = 1e6"
-    close $handle
-    set ::env(SIGNOFF_DIR) $folder
-    unset -nocomplain ::env(SIGNOFF_TEMP)
-    set result [catch {exec tclsh benches/post/noise.tcl 2>@1} output]
-    removeDirectory noiserun
-    list $result $output
+    return [list $result $output]
+}
+set good "onoise_v = 0\ngain_out = 100\ngain_in2 = 1e6\ndivision = 0.838\ninp_susceptance_s = $b358\nin2p_susceptance_s = $b358\nmeter_freq_hz = 1e5"
+
+test noise-15 {a missing figure fails the script} -body {
+    run_with [join [lrange [split $good \n] 0 end-1] \n] 27
+} -match glob -result {1 *meter_freq_hz*}
+test noise-16 {figures from a log at the run's temperature} -body {
+    lassign [run_with $good 85] result output
+    list $result [regexp {vn_uv = 198\.} $output] [regexp {cs_ff = 300\.0} $output] [regexp {cnode_ff = 358\.0} $output]
+} -result {0 1 1 1}
+test noise-17 {no temperature fails} -body {
+    run_with $good ""
 } -match glob -result {1 *SIGNOFF_TEMP*}
+test noise-18 {a failed meter voids its figure} -body {
+    run_with "$good\nin2p_susceptance_s = failed" 27
+} -match glob -result {1 *in2p_susceptance_s*}
 
 cleanupTests

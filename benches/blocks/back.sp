@@ -5,7 +5,7 @@
 * RUN SETTINGS
 * The .control block switches these between the offset run and the decision run. The
 * operating point and the ac run see the latch in precharge.
-.param ramp=0 step=0 shift=0 running=0 held=1
+.param ramp=0 step=0 shift=0 running=0 held=1 held_az=0
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -20,17 +20,26 @@ XBN vbn2 vbn2 0 0 sg13_lv_nmos w=1u l=2u
 Ib2 vdda vb2 2u
 XBR vb2 vb2 vbs 0 sg13_lv_nmos w=1.6u l=0.3u
 XBU vbs vbs 0 0 sg13_lv_nmos w=1u l=2u
+Vb3 vb3 0 {0.7*vdd}
+
+* OUTPUT STORAGE
+* azo holds o2p and o2n at vb3 for the first 5 ns of every run, with the input at zero,
+* so each run starts from the stage's own auto-zero. The inductors give the floating o2p,
+* o2n a DC level for the operating point of the ac run and are open above 1 kHz.
+Vazo azo 0 pwl(0 {vdd*held_az} 5n {vdd*held_az} 5.1n 0)
+Lhp o2p vb3 1e6
+Lhn o2n vb3 1e6
 
 * INPUTS AS CAZ DRIVES THEM
 * Each side sits 100 kOhm from vb2 with 100 fF to ground. The series sources carry half of
 * the differential input each: a slow ramp for the offset, the sample's own offset (shift),
 * and steps of +-step. step=0.78m gives +-1.56 mV, 0.1 LSB at the comparator input times a
 * gain of 20.
-Vrp rp vb2 dc 0 ac 0.5 pwl(0 {-ramp} 2000n {ramp})
-Vrn rn vb2 dc 0 ac 0.5 180 pwl(0 {ramp} 2000n {-ramp})
-Vsp srcp rp pwl(0 {shift+step} 30n {shift+step} 30.1n {shift-step} 210n {shift-step}
+Vrp rp vb2 dc 0 ac 0.5 pwl(0 0 20n 0 20.1n {-ramp} 2000n {ramp})
+Vrn rn vb2 dc 0 ac 0.5 180 pwl(0 0 20n 0 20.1n {ramp} 2000n {-ramp})
+Vsp srcp rp pwl(0 0 6n 0 6.1n {shift+step} 30n {shift+step} 30.1n {shift-step} 210n {shift-step}
 + 210.1n {shift+step})
-Vsn srcn rn pwl(0 {-shift-step} 30n {-shift-step} 30.1n {-shift+step} 210n {-shift+step}
+Vsn srcn rn pwl(0 0 6n 0 6.1n {-shift-step} 30n {-shift-step} 30.1n {-shift+step} 210n {-shift+step}
 + 210.1n {-shift-step})
 Rsp srcp in2p 100k
 Rsn srcn in2n 100k
@@ -49,8 +58,8 @@ XOR ckmix ck ckr vddd 0 sg13g2_or2_1
 XCK clkl ckmix vddd 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-XG in2p in2n o2p o2n vbn2 vdda 0 lc_gain2
-XL o2p o2n clkl cmp cmpb vddl 0 lc_latch
+XG in2p in2n o2p o2n vbn2 vb3 azo vdda 0 lc_gain2
+XL o2p o2n clkl azo cmp cmpb vddl 0 lc_latch
 
 * LOADS
 XLP cmpq cmp vddd 0 sg13g2_buf_2
@@ -58,14 +67,14 @@ XLN cmpbq cmpb vddd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save v(o2p) v(o2n) v(in2p) v(in2n) v(srcp) v(clkl) v(cmp) v(vddl) v(vb2) v(xg.tail)
+save v(o2p) v(o2n) v(xg.d2p) v(xg.d2n) v(in2p) v(in2n) v(srcp) v(clkl) v(cmp) v(vddl) v(vb2) v(xg.tail)
 + vddl#branch vdda#branch
 
 * OPERATING POINT, ZERO INPUT
 op
 let half = 0.5 * v(vddl)
 set halfv = $&half
-let cm = (v(o2p) + v(o2n)) / 2
+let cm = (v(xg.d2p) + v(xg.d2n)) / 2
 echo "cm_v = $&cm"
 let ig = -vdda#branch * 1e6
 echo "i_gain2_ua = $&ig"
@@ -76,6 +85,9 @@ echo "tail_v = $&v(xg.tail)"
 * The ratio of output to input removes the 100 kOhm source network.
 ac dec 40 1e5 1e10
 let h = (v(o2p) - v(o2n)) / (v(in2p) - v(in2n))
+let h2 = abs((v(xg.d2p) - v(xg.d2n)) / (v(in2p) - v(in2n)))
+let a2d = h2[0]
+echo "a2_drain = $&a2d"
 let hm = abs(h)
 let a2 = hm[0]
 echo "a2 = $&a2"
@@ -91,6 +103,7 @@ echo "cin_ff = $&cin"
 * -10 to +10 mV over 2 us with the clock running. The flip is taken from 30 ns on, after
 * the first edges have set cmp low.
 alterparam ramp=5m
+alterparam held_az=1
 alterparam running=1
 alterparam held=0
 reset

@@ -6,7 +6,7 @@ Vddb vddb 0 {vdd}
 
 * BIAS
 Ibias vddb ibias 2u
-XB ibias vbn vbc vbn2 vcmo vb2 vddb 0 lc_bias
+XB ibias vbn vbc vbn2 vcmo vb2 vb3 vddb 0 lc_bias
 
 * SAMPLED DIFFERENCE
 * vcm through its line, the bottom plates driven differentially through 500 Ohm.
@@ -20,17 +20,20 @@ XCS inp bp cap_cmim w=10u l=19.6u
 XCR inn bn cap_cmim w=10u l=19.6u
 
 * HELD CHARGE
-* Once azp, azn and azo are open, the top plates and in2p, in2n float. 10 GOhm to their
-* auto-zero levels stands in for the held charge and sets the operating point.
-Rhp inp vcm 10g
-Rhn inn vcm 10g
-Rh2p in2p vb2 10g
-Rh2n in2n vb2 10g
+* Once azp, azn and azo are open, the top plates, in2p, in2n and o2p, o2n float. 1 GH to
+* their auto-zero levels sets the operating point and carries the gate leakage, and is open
+* from 1 kHz up (through 10 GOhm the leakage left the top plates at 0.69 to 0.76 V).
+Lhp inp vcm 1e9
+Lhn inn vcm 1e9
+Lh2p in2p vb2 1e9
+Lh2n in2n vb2 1e9
+Lh3p o2p vb3 1e9
+Lh3n o2n vb3 1e9
 Vazo azo 0 0
 
 * DEVICE UNDER TEST
 XCORE inp inn in2p in2n vcmo vbn vbc vb2 azo vdda 0 lc_core
-XG in2p in2n o2p o2n vbn2 vddb 0 lc_gain2
+XG in2p in2n o2p o2n vbn2 vb3 azo vddb 0 lc_gain2
 
 * TAIL METER
 * One unit at vbn with its drain held at the tail voltage carries an eighth of the tail.
@@ -53,6 +56,14 @@ echo "out_cm_mv = $&out_cm_mv"
 echo "cm_err_mv = $&cm_err_mv"
 echo "tail_ua = $&tail_ua"
 echo "power_uw = $&power_uw"
+let inp_mv = v(inp)*1e3
+let inn_mv = v(inn)*1e3
+let in2p_mv = v(in2p)*1e3
+let in2n_mv = v(in2n)*1e3
+echo "inp_mv = $&inp_mv"
+echo "inn_mv = $&inn_mv"
+echo "in2p_mv = $&in2p_mv"
+echo "in2n_mv = $&in2n_mv"
 
 * SMALL SIGNAL
 ac dec 40 1e3 1e10
@@ -71,6 +82,8 @@ echo "a1 = $&a1"
 echo "g = $&g_lf"
 echo "tau1_ns = $&tau1_ns"
 echo "cin_ff = $&cin_ff"
+* CPU time
+rusage time
 .endc
 
 .end

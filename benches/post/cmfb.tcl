@@ -41,19 +41,22 @@ proc cmfb::read_rows {path columns} {
     return $rows
 }
 
-# Operating point as a dict: vcmo, outp, outn (V) and meter (A), in that row order.
+# Operating point as a dict, in the row order of the testbench: vcmo, outp, outn, inp, inn,
+# in2p, in2n (V) and the tail meter (A).
 proc cmfb::read_op {path} {
     set rows [cmfb::read_rows $path 2]
-    set names {vcmo outp outn meter}
+    set names {vcmo outp outn inp inn in2p in2n meter}
     if {[llength $rows] != [llength $names]} {
         error "[file tail $path] holds [llength $rows] rows, not [llength $names]"
     }
     set op {}
-    foreach row $rows name $names index {0 1 2 3} {
+    set index 0
+    foreach row $rows name $names {
         if {[lindex $row 0] != $index} {
             error "[file tail $path]: row $index is indexed [lindex $row 0]"
         }
         dict set op $name [lindex $row 1]
+        incr index
     }
     return $op
 }
@@ -243,19 +246,44 @@ proc cmfb::judge {op loop} {
     return [list $figures $reasons]
 }
 
+# STATES
+# The loop is judged in each state on its own files, cmfb_STATE_op.dat, _tv.dat and _ti.dat.
+# A state's figures carry its name before the unit (pm_az_deg), and pm_deg is the smaller
+# margin, so a voided state sets it to 0.
+
+proc cmfb::state_name {name state} {
+    if {![regsub {_([a-z]+)$} $name "_${state}_\\1" tagged]} {
+        error "figure $name has no unit"
+    }
+    return $tagged
+}
+
+proc cmfb::state {folder state} {
+    set op [cmfb::read_op [file join $folder cmfb_${state}_op.dat]]
+    set voltage_rows [cmfb::read_ac [file join $folder cmfb_${state}_tv.dat] 2]
+    set current_rows [cmfb::read_ac [file join $folder cmfb_${state}_ti.dat] 1]
+    lassign [cmfb::judge $op [cmfb::loop_gain $voltage_rows $current_rows]] figures reasons
+    foreach input {inp inn in2p in2n} {
+        dict set figures ${input}_mv [format %.2f [expr {1e3*[dict get $op $input]}]]
+    }
+    return [list $figures $reasons]
+}
+
 # The figures of the run in folder, as printed lines.
 proc cmfb::evaluate {folder} {
-    set op [cmfb::read_op [file join $folder cmfb_op.dat]]
-    set voltage_rows [cmfb::read_ac [file join $folder cmfb_tv.dat] 2]
-    set current_rows [cmfb::read_ac [file join $folder cmfb_ti.dat] 1]
-    lassign [cmfb::judge $op [cmfb::loop_gain $voltage_rows $current_rows]] figures reasons
     set lines {}
-    foreach reason $reasons {
-        lappend lines "cmfb margin voided: $reason"
+    set margins {}
+    foreach state {az conv} {
+        lassign [cmfb::state $folder $state] figures reasons
+        foreach reason $reasons {
+            lappend lines "cmfb margin voided in the $state state: $reason"
+        }
+        dict for {name value} $figures {
+            lappend lines "[cmfb::state_name $name $state] = $value"
+        }
+        lappend margins [dict get $figures pm_deg]
     }
-    dict for {name value} $figures {
-        lappend lines "$name = $value"
-    }
+    lappend lines "pm_deg = [format %.2f [tcl::mathfunc::min {*}$margins]]"
     return $lines
 }
 

@@ -32,16 +32,49 @@ proc noise::total_uv {circuit_v gain cs cnode cin2 gain2 temp_c} {
                  [expr {1e6*sqrt($circuit)}] [expr {1e6*sqrt($sampled)}] [expr {1e6*sqrt($autozero)}]]
 }
 
+# NODE CAPACITANCES
+# The testbench drives 1 A at one frequency into inp and into in2p, and prints each node's
+# susceptance, Im(1/v). A node that reads inductive or open is not measured.
+proc noise::capacitance {susceptance frequency} {
+    foreach value [list $susceptance $frequency] {
+        if {![runlog::finite $value]} {
+            error "noise: $value is not a number"
+        }
+    }
+    if {$frequency <= 0} {
+        error "noise: meter frequency $frequency Hz"
+    }
+    if {$susceptance <= 0} {
+        error "noise: susceptance $susceptance S is not capacitive"
+    }
+    return [expr {$susceptance/(2*acos(-1)*$frequency)}]
+}
+
+# {cs cnode cin2} from the top plate's division of the ramp (Cs over the node) and the two
+# node susceptances.
+proc noise::capacitances {division inp_susceptance in2p_susceptance frequency} {
+    if {![runlog::finite $division] || $division <= 0 || $division >= 1} {
+        error "noise: division $division of the ramp onto inp is not a capacitive divider"
+    }
+    set cnode [noise::capacitance $inp_susceptance $frequency]
+    set cin2 [noise::capacitance $in2p_susceptance $frequency]
+    return [list [expr {$division*$cnode}] $cnode $cin2]
+}
+
 proc noise::main {} {
     set figures [runlog::figures [file join [runlog::folder] run.log]]
-    lassign [runlog::require $figures onoise_v gain_out cs_f cnode_f cin2_f gain_in2] \
-        circuit gain cs cnode cin2 gain2
+    lassign [runlog::require $figures onoise_v gain_out gain_in2 division inp_susceptance_s \
+        in2p_susceptance_s meter_freq_hz] circuit gain gain2 division inp_susceptance in2p_susceptance frequency
     # The run's temperature, which a row's temperature list sets.
     if {![info exists ::env(SIGNOFF_TEMP)] || ![runlog::finite $::env(SIGNOFF_TEMP)]} {
         error "SIGNOFF_TEMP does not give the run's temperature"
     }
     set temp $::env(SIGNOFF_TEMP)
+    lassign [noise::capacitances $division $inp_susceptance $in2p_susceptance $frequency] cs cnode cin2
     lassign [noise::total_uv $circuit $gain $cs $cnode $cin2 $gain2 $temp] total circuit_uv sampled_uv autozero_uv
+    puts "cs_ff = [expr {$cs*1e15}]"
+    puts "cnode_ff = [expr {$cnode*1e15}]"
+    puts "cin2_ff = [expr {$cin2*1e15}]"
     puts "circuit_uv = $circuit_uv"
     puts "sampled_uv = $sampled_uv"
     puts "autozero_uv = $autozero_uv"

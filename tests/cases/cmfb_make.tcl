@@ -37,13 +37,13 @@ proc second_pole {gain p1 margin} {
     return [list $p2 $crossing]
 }
 
-# Injection runs of a loop T, with a driver of output resistance Rd and a load of
+# Injection runs of a loop T in one state, with a driver of output resistance Rd and a load of
 # conductance GL and capacitance CL, so that voltage injection alone reads T wrong.
 # ZY = 0.3 + j f/50 MHz.
-proc runs {folder loop op} {
+proc runs {folder state loop op} {
     file mkdir $folder
-    set voltage [open [file join $folder cmfb_tv.dat] w]
-    set current [open [file join $folder cmfb_ti.dat] w]
+    set voltage [open [file join $folder cmfb_${state}_tv.dat] w]
+    set current [open [file join $folder cmfb_${state}_ti.dat] w]
     for {set index 0} {$index <= 280} {incr index} {
         set frequency [expr {1e3*pow(10, $index/40.0)}]
         set t [{*}$loop $frequency]
@@ -60,7 +60,7 @@ proc runs {folder loop op} {
     }
     close $voltage
     close $current
-    set handle [open [file join $folder cmfb_op.dat] w]
+    set handle [open [file join $folder cmfb_${state}_op.dat] w]
     set index 0
     foreach value $op {
         puts $handle [format " %.10e %.10e" $index $value]
@@ -69,23 +69,44 @@ proc runs {folder loop op} {
     close $handle
 }
 
+# Both states of a case: each a loop and an operating point.
+proc both {folder az_loop az_op conv_loop conv_op} {
+    file delete -force $folder
+    runs $folder az $az_loop $az_op
+    runs $folder conv $conv_loop $conv_op
+}
+
+# OPERATING POINTS
+# vcmo, outp, outn, inp, inn, in2p, in2n (V) and the tail meter (A).
+set good {0.7 0.7021 0.6999 0.8 0.8 0.756 0.756 2.0e-6}
+set cm_off {0.7 0.7260 0.7240 0.8 0.8 0.756 0.756 2.0e-6}
+set tail_low {0.7 0.7021 0.6999 0.8 0.8 0.756 0.756 1.7e-6}
+
 set cases tests/cases
-set good {0.7 0.7021 0.6999 2.0e-6}
 lassign [second_pole 100 1e6 60] p60 f60
+lassign [second_pole 100 1e6 52] p52 f52
 lassign [second_pole 100 1e6 45] p45 f45
-puts "60 deg: p2 $p60 Hz, crossing $f60 Hz; 45 deg: p2 $p45 Hz, crossing $f45 Hz"
+puts "crossings: 60 deg $f60 Hz, 52 deg $f52 Hz, 45 deg $f45 Hz"
+set loop60 [list two_pole 100 1e6 $p60]
+set loop52 [list two_pole 100 1e6 $p52]
+set loop45 [list two_pole 100 1e6 $p45]
 
-runs $cases/cmfb_pm60 [list two_pole 100 1e6 $p60] $good
-runs $cases/cmfb_pm45 [list two_pole 100 1e6 $p45] $good
-runs $cases/cmfb_inverted [list two_pole -100 1e6 $p60] $good
-runs $cases/cmfb_below_unity [list two_pole 0.5 1e6 $p60] $good
-runs $cases/cmfb_cm_off [list two_pole 100 1e6 $p60] {0.7 0.7260 0.7240 2.0e-6}
-runs $cases/cmfb_tail_low [list two_pole 100 1e6 $p60] {0.7 0.7021 0.6999 1.7e-6}
+# GOOD LOOPS
+both $cases/cmfb_pm60 $loop60 $good $loop60 $good
+both $cases/cmfb_az_worse $loop45 $good $loop60 $good
+both $cases/cmfb_conv_worse $loop60 $good $loop52 $good
 
-# Missing current run, and a current run cut off mid-line.
-runs $cases/cmfb_missing [list two_pole 100 1e6 $p60] $good
-file delete $cases/cmfb_missing/cmfb_ti.dat
-runs $cases/cmfb_garbled [list two_pole 100 1e6 $p60] $good
-set handle [open $cases/cmfb_garbled/cmfb_ti.dat a]
+# ONE STATE VOIDED
+both $cases/cmfb_inverted [list two_pole -100 1e6 $p60] $good $loop60 $good
+both $cases/cmfb_below_unity $loop60 $good [list two_pole 0.5 1e6 $p60] $good
+both $cases/cmfb_cm_off $loop60 $cm_off $loop60 $good
+both $cases/cmfb_tail_low $loop60 $good $loop60 $tail_low
+
+# MISSING AND GARBLED
+# The conversion state's current run missing, and the auto-zero state's cut off mid-line.
+both $cases/cmfb_missing $loop60 $good $loop60 $good
+file delete $cases/cmfb_missing/cmfb_conv_ti.dat
+both $cases/cmfb_garbled $loop60 $good $loop60 $good
+set handle [open $cases/cmfb_garbled/cmfb_az_ti.dat a]
 puts $handle " 1.0000000000e+10 3.2e-01"
 close $handle
