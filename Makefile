@@ -2,7 +2,7 @@
 
 CONFIG := signoff/liftcolumn.toml
 
-.PHONY: all ci signoff test conv cases blocks crossings pending clean
+.PHONY: all ci signoff test conv cases blocks crossings fullscale pending clean layout
 
 all: logic
 
@@ -51,6 +51,20 @@ crossings: logic
 	$(CROSSINGS_SKEW) | tee -a $(RUNS)/crossings_skew.log
 	tclsh benches/post/crossings.tcl benches/crossings.toml doc/crossings.rst $(CROSSING_LOGS)
 
+# A black pixel, a pixel 5 mV above reset and the 40.5 LSB level over a full
+# 1024-count conversion at tt and ff_hot, then the black pixel on eight mismatch
+# samples at ff_hot. The last step writes the logs up as the full-scale note.
+FULLSCALE_LEVELS := signoff sim $(CONFIG) fullscale -j 3 --corner tt,ff_hot --at level=0,-6.4,40.5
+FULLSCALE_SAMPLES := signoff sim benches/fullscale.toml fullscale -j 3 --corner ff_hot --samples 8
+
+fullscale: logic
+	mkdir -p $(RUNS)
+	echo '$$ $(FULLSCALE_LEVELS)' > $(RUNS)/fullscale_levels.log
+	$(FULLSCALE_LEVELS) --out $(RUNS)/fullscale_levels | tee -a $(RUNS)/fullscale_levels.log
+	echo '$$ $(FULLSCALE_SAMPLES)' > $(RUNS)/fullscale_samples.log
+	$(FULLSCALE_SAMPLES) --out $(RUNS)/fullscale_samples | tee -a $(RUNS)/fullscale_samples.log
+	tclsh benches/post/fullscale_record.tcl doc/fullscale.rst $(RUNS)/fullscale_levels.log $(RUNS)/fullscale_samples.log
+
 # SIGN-OFF
 signoff: logic
 	signoff run $(CONFIG)
@@ -74,3 +88,17 @@ ci: logic
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# The core and its three-column array, each GDS from its own Magic session. Magic goes on
+# after a script error, so the GDS files are removed first and looked for afterwards.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/lc_core.gds build/layout/lc_core_array3.gds
+	$(MAGIC) layout/lc_core.tcl </dev/null >build/layout/lc_core.log 2>&1
+	LC_CORE_TOP=lc_core_array3 $(MAGIC) layout/lc_core.tcl </dev/null >build/layout/lc_core_array3.log 2>&1
+	@test -s build/layout/lc_core.gds && test -s build/layout/lc_core_array3.gds \
+		|| { grep -i error build/layout/*.log; false; }
+	$(PYTHON_EXE) layout/plot.py build/layout/lc_core.gds doc/lc_core.png

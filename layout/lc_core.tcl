@@ -1,8 +1,14 @@
 # Run from the repository root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lc_core.tcl
+# With LC_CORE_TOP=lc_core_array3 in the environment it writes the array's GDS instead.
+# Magic drops the rsil's EXTBlock from every GDS after the first of a session, so each
+# GDS gets a session of its own.
 
 set out build/layout
+set top [expr {[info exists env(LC_CORE_TOP)] ? $env(LC_CORE_TOP) : "lc_core"}]
 file mkdir $out
 cd $out
+# Start clean, because load would read an old lc_core.mag and paint over it
+foreach old [glob -nocomplain lc_core*.mag] { file delete $old }
 units microns
 drc off
 snap internal
@@ -11,9 +17,12 @@ snap internal
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
+    foreach name {x1 y1 x2 y2} { set $name [expr {0.005*round([set $name]/0.005)}] }
     box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
     paint $layer
 }
+
+proc snap {value} { return [expr {0.01*round($value/0.01)}] }
 
 # Centred square of side size
 proc square {layer x y size} {
@@ -22,11 +31,20 @@ proc square {layer x y size} {
 }
 
 # Cut between two metals, both pads 0.3 um square
+# Cut between two metals. Metal2 and Metal4 pads are long in x, Metal3 pads long in y, to
+# meet the minimum area where a via stands alone.
+proc pad {layer x y} {
+    switch $layer {
+        metal2 - metal4 - metal5 { rect $layer [expr {$x-0.25}] [expr {$y-0.15}] [expr {$x+0.25}] [expr {$y+0.15}] }
+        metal3 { rect $layer [expr {$x-0.15}] [expr {$y-0.25}] [expr {$x+0.15}] [expr {$y+0.25}] }
+        default { square $layer $x $y 0.3 }
+    }
+}
 proc via {level x y} {
     set lower [dict get {1 metal1 2 metal2 3 metal3 4 metal4} $level]
     set upper [dict get {1 metal2 2 metal3 3 metal4 4 metal5} $level]
-    square $lower $x $y 0.3
-    square $upper $x $y 0.3
+    pad $lower $x $y
+    pad $upper $x $y
     square via$level $x $y 0.2
 }
 
@@ -71,7 +89,10 @@ proc device_cell {type w l} {
     if {[info exists ::pins($name)]} { return $name }
     load $name -silent
     box values 0 0 0 0
-    if {$type eq "rsil"} {
+    if {$type eq "cap"} {
+        set parameters [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l doports 0]]
+        sg13g2::cap_cmim_draw $parameters
+    } elseif {$type eq "rsil"} {
         set parameters [dict merge [sg13g2::rsil_defaults] [list w $w l $l guard 0 bar 0 doports 1]]
         sg13g2::rsil_draw $parameters
     } else {
@@ -82,11 +103,16 @@ proc device_cell {type w l} {
     select top cell
     set bbox [box values]
     set found [list bbox $bbox]
-    foreach pin {D S G 1 2 PLUS MINUS} {
+    foreach pin [expr {$type in {nmos pmos} ? {D S G} : {}}] {
         if {![catch {findlabel $pin}]} {
             lassign [box values] x1 y1 x2 y2
-            dict set found $pin [list [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
+            dict set found $pin [list [snap [expr {($x1+$x2)/2.0}]] [snap [expr {($y1+$y2)/2.0}]]]
         }
+    }
+    if {$type eq "rsil"} {
+        set half [expr {$l/2.0 + 0.2}]
+        dict set found 1 [list 0.0 $half]
+        dict set found 2 [list 0.0 [expr {-$half}]]
     }
     select top cell
     erase labels
@@ -98,7 +124,7 @@ proc device_cell {type w l} {
 proc instance {name cell x y} {
     box position [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
+    identify [string map {/ _} $name]
 }
 
 # ROWS
@@ -121,6 +147,7 @@ proc row {type w l names drain gate source} {
     set gx {} ; set dx {} ; set sx {}
     foreach name $names x $xs {
         instance $name $cell $x $y0
+        puts "ROW $name $x $y0"
         lassign [dict get $::pins($cell) G] px py
         set px [expr {$x+$px}] ; set py [expr {$y0+$py}]
         rect metal1 [expr {$px-0.1}] $py [expr {$px+0.1}] $ygate
@@ -183,3 +210,185 @@ row pmos 1.47 1.2 xpre/xl1b outp vgl vdd
 tap ntap
 rect nwell 0.35 [expr {$ytop + 0.35}] 9.65 $well_top
 set ytop [expr {$ytop - 0.6}]
+
+# LOOP PROBE RESISTOR
+proc resistor {name w l top bottom} {
+    global ytop
+    set cell [device_cell rsil $w $l]
+    lassign [dict get $::pins($cell) bbox] bx1 by1 bx2 by2
+    set y0 [expr {$ytop - 0.3 - $by2}]
+    instance $name $cell 5.0 $y0
+    foreach pin {1 2} net [list $top $bottom] {
+        lassign [dict get $::pins($cell) $pin] px py
+        stub $net [expr {$y0+$py}] [list [expr {5.0+$px}]]
+    }
+    set ytop [expr {$y0 + $by1 - 0.6}]
+}
+resistor xpre/xrp 0.5 0.5 cmfb vgl
+
+# CMFB SENSE PAIRS
+tap ptap
+row nmos 1 2 xpre/xc1 cs1 vbc vss
+row nmos 1 1 xpre/xs1 sense outp cs1
+row nmos 1 1 xpre/xs2 cmfb vcmo cs1
+row nmos 1 1 xpre/xs4 cmfb vcmo cs2
+row nmos 1 1 xpre/xs3 sense outn cs2
+row nmos 1 2 xpre/xc2 cs2 vbc vss
+
+# FEED
+tap ptap
+row nmos 1 2 {xpre/xc3 xpre/xc4} c3 vbc vss
+row nmos 1.26 0.5 xpre/xq1 cmfb inp c3
+row nmos 1 2 {xpre/xc5 xpre/xc6} c3 vbc vss
+row nmos 1.26 0.5 xpre/xq2 cmfb inn c3
+row nmos 1 2 {xpre/xc7 xpre/xc8} c3 vbc vss
+
+# CLAMP
+tap ptap
+row nmos 2 0.5 xpre/xk1 outp outp outn
+row nmos 2 0.5 xpre/xk2 outn outn outp
+
+# INPUT QUAD
+tap ptap
+row nmos 1 1 xpre/xin1a outn inp tail
+row nmos 1 1 {xpre/xin2a xpre/xin2b} outp inn tail
+row nmos 1 1 xpre/xin1b outn inp tail
+
+# TAIL
+tap ptap
+row nmos 1 2 {xpre/xt1 xpre/xt2} tail vbn vss
+row nmos 1 2 {xpre/xt3 xpre/xt4} tail vbn vss
+row nmos 1 2 {xpre/xt5 xpre/xt6} tail vbn vss
+row nmos 1 2 {xpre/xt7 xpre/xt8} tail vbn vss
+tap ptap
+
+# AUTO-ZERO SWITCHES
+row nmos 0.3 0.13 xaz/xnp in2p azo vb2
+row nmos 0.3 0.13 xaz/xnn in2n azo vb2
+row nmos 0.15 0.13 xaz/xib azob azo vss
+tap ptap
+set well_top $ytop
+set ytop [expr {$ytop - 0.6}]
+tap ntap
+row pmos 0.6 0.3 xaz/xpp in2p azob vb2
+row pmos 0.6 0.3 xaz/xpn in2n azob vb2
+row pmos 0.3 0.13 xaz/xia azob azo vdd
+tap ntap
+rect nwell 0.35 [expr {$ytop + 0.35}] 9.65 $well_top
+set ytop [expr {$ytop - 0.6}]
+set devices_bottom $ytop
+
+
+# CAPACITORS
+# Stacked along the column below the switches. The top plate leaves on a TopMetal1 tab to a
+# Metal5 island under the plate's lower end, the bottom plate on a Metal5 tab at one side,
+# and both reach their tracks on Metal4.
+proc capacitor {name w l top bottom side} {
+    global ytop
+    set cell [device_cell cap $w $l]
+    set plate_x [expr {$w/2.0 + 0.6}]
+    set plate_y [expr {$l/2.0 + 0.6}]
+    set yc [expr {$ytop - $plate_y}]
+    instance $name $cell 5.0 $yc
+
+    # top plate
+    set island_top [expr {$yc - $plate_y - 0.6}]
+    set island_bottom [expr {$island_top - 1.0}]
+    rect metal5 3.4 $island_bottom 6.6 $island_top
+    square via5 5.6 [expr {$island_top - 0.5}] 0.62
+    rect metal6 4.18 [expr {$yc - $l/2.0 + 0.2 + 0.1}] 6.6 [expr {$island_top - 0.5 - 0.82}]
+    set yv [expr {$island_top - 0.5}]
+    via 4 3.8 $yv
+    set xt [track_x $::track($top)]
+    rect metal4 [expr {min($xt,3.8)-0.15}] [expr {$yv-0.15}] [expr {max($xt,3.8)+0.15}] [expr {$yv+0.15}]
+    via 3 $xt $yv
+    reach $top $yv
+
+    # bottom plate
+    set xt [track_x $::track($bottom)]
+    if {$side eq "left"} {
+        set xv [expr {min(5.0 - $plate_x - 0.5, $xt)}]
+        rect metal5 [expr {$xv - 0.15}] [expr {$yc - 0.6}] [expr {5.0 - $plate_x + 0.1}] [expr {$yc + 0.6}]
+    } else {
+        set xv [expr {max(5.0 + $plate_x + 0.5, $xt)}]
+        rect metal5 [expr {5.0 + $plate_x - 0.1}] [expr {$yc - 0.6}] [expr {$xv + 0.15}] [expr {$yc + 0.6}]
+    }
+    via 4 $xv $yc
+    rect metal4 [expr {min($xt,$xv)-0.15}] [expr {$yc-0.15}] [expr {max($xt,$xv)+0.15}] [expr {$yc+0.15}]
+    via 3 $xt $yc
+    reach $bottom $yc
+    set ytop [expr {$island_bottom - 2.0}]
+}
+capacitor xaz/xcazp 3.6 18.2 in2p outp left
+capacitor xaz/xcazn 3.6 18.2 in2n outn right
+capacitor xpre/xbwp 5.2 5.2 outp vss left
+capacitor xpre/xbwn 5.2 5.2 outn vss left
+set bottom $ytop
+
+# TRACKS AND LABELS
+# Rails and bias lines run the whole strip, other nets only as far as they connect.
+set ports {inp inn in2p in2n vcmo vbn vbc vb2 azo vdd vss}
+foreach net {vdd vss vbn vbc vcmo vb2 azo} {
+    reach $net [expr {$bottom + 0.3}]
+    reach $net -0.3
+}
+foreach net [array names span] {
+    lassign $span($net) low high
+    set x [track_x $track($net)]
+    rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
+}
+set order 0
+# Inner nets carry the flattened schematic name (xpre_vgl for xpre/vgl), so that probes
+# still find them when the layout does not match.
+foreach net {inp inn in2p in2n vcmo vbn vbc vb2 azo vdd vss outp outn xpre_vgl xpre_cmfb xpre_tail} {
+    set base [lindex [split $net _] end]
+    lassign $span($base) low high
+    set x [track_x $track($base)]
+    set y [expr {($low+$high)/2.0}]
+    box [um [expr {$x-0.1}]] [um [expr {$y-0.1}]] [um [expr {$x+0.1}]] [um [expr {$y+0.1}]]
+    label $net c metal3
+    lappend label_places $net $x $y
+    if {$net in $ports} {
+        port make [incr order]
+        port class bidirectional
+    }
+}
+select top cell
+puts "lc_core bbox [box values]"
+if {$top eq "lc_core"} {
+    gds write lc_core.gds
+    writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    quit -noprompt
+}
+
+# THREE-COLUMN ARRAY
+# Columns abut at a 10 um pitch. Each column's ports are labelled again in the array on a
+# patch of its own track. The three vss pieces keep one name, for the level above joins them.
+load lc_core_array3
+set array_ports {}
+foreach column {0 1 2} {
+    set x0 [expr {10.0*$column}]
+    box [um $x0] 0um [um $x0] 0um
+    getcell lc_core child 0 0 parent [um $x0] 0um
+    identify xcol$column
+    foreach {net x y} $label_places {
+        if {$net ni $ports} continue
+        set name [expr {$net eq "vss" ? "vss" : "${net}_$column"}]
+        set x [expr {$x0 + $x}]
+        rect metal3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+        label $name c metal3
+        if {$name ni $array_ports} { lappend array_ports $name }
+    }
+}
+set order 0
+foreach name $array_ports {
+    findlabel $name
+    port make [incr order]
+    port class bidirectional
+}
+select top cell
+puts "lc_core_array3 bbox [box values]"
+puts "lc_core_array3 ports $array_ports"
+gds write lc_core_array3.gds
+writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+quit -noprompt
