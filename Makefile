@@ -2,7 +2,7 @@
 
 CONFIG := signoff/liftcolumn.toml
 
-.PHONY: all ci signoff test conv cases blocks crossings fullscale pending clean layout
+.PHONY: all ci signoff test conv cases blocks crossings fullscale layout plot-layout pending clean
 
 all: logic
 
@@ -66,7 +66,8 @@ fullscale: logic
 	tclsh benches/post/fullscale_record.tcl doc/fullscale.rst $(RUNS)/fullscale_levels.log $(RUNS)/fullscale_samples.log
 
 # SIGN-OFF
-signoff: logic
+signoff: logic layout
+	signoff run signoff/lc_core.toml
 	signoff run $(CONFIG)
 
 # OWN TESTS
@@ -78,8 +79,9 @@ pending:
 	@cat signoff/pending
 
 # Sign-off and tests both run before either verdict stops CI.
-ci: logic
+ci: logic layout
 	@status=0; \
+	signoff run signoff/lc_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	tclsh benches/post/cputime.tcl build/signoff/liftcolumn || status=1; \
 	tclsh tests/all.tcl || status=1; \
@@ -101,4 +103,7 @@ layout:
 	LC_CORE_TOP=lc_core_array3 $(MAGIC) layout/lc_core.tcl </dev/null >build/layout/lc_core_array3.log 2>&1
 	@test -s build/layout/lc_core.gds && test -s build/layout/lc_core_array3.gds \
 		|| { grep -i error build/layout/*.log; false; }
+
+# doc/lc_core.png, committed, is made from the core's GDS by KLayout's Python module.
+plot-layout: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lc_core.gds doc/lc_core.png

@@ -21,6 +21,7 @@ xbias ibias vbn vbc vbn2 vcmo vb2 vb3 vdd vss lc_bias
 
 * WIRE LOADS
 * Estimated for a 10 um column about 150 um tall. Control lines run the full height.
+* in2p and in2n end inside the drawn core, whose extraction carries their wiring.
 xwrs rs_l vss cparasitic c=15f
 xwss ss_l vss cparasitic c=15f
 xwrr rr_l vss cparasitic c=15f
@@ -34,8 +35,6 @@ xwcmpb cmpb_l vss cparasitic c=3f
 xwcmpo cmpb_o vss cparasitic c=3f
 xwinp inp vss cparasitic c=3f            ; top plate to pair, kept short and matched
 xwinn inn vss cparasitic c=3f
-xwin2p in2p vss cparasitic c=2f
-xwin2n in2n vss cparasitic c=2f
 xwo2p o2p vss cparasitic c=3f
 xwo2n o2n vss cparasitic c=3f
 xwvbn vbn vss cparasitic c=10f

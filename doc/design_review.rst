@@ -170,3 +170,127 @@ It held for the plan, and the ripple testbench was written to its fix.
      - ripple testbench (ripple_shift). tests/ripple.test: a shift of 1.8 LSB
        reads 1.81, a shift of 16 fine steps reads 1.0, either order gives the
        same magnitude.
+
+Review of the first cut
+-----------------------
+
+The first landing was read cell by cell and run as a user runs it, with one
+conversion's inner nodes saved and the conv and ripple testbenches driven with
+other stimuli. The findings and their covers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - A full 1024-count conversion at ff_hot trips about 10 counts early (a
+       black pixel 22 against 15 ideal), because the preamplifier rails for
+       microseconds at the start of a dark conversion, in2p falls to a few mV
+       through Caz and the off auto-zero gates leak. No row converts more than
+       128 counts.
+     - fatal for the dark codes
+     - Output clamp across outp and outn in lc_preamp, which bounds the
+       excursion of in2p and in2n to about 0.3 V from vb2, and output storage
+       on the second stage (RV3), whose swing is bounded by its own loads.
+     - Row full_scale (fullscale testbench, a black pixel over 1024 counts
+       against its 128-count window, every corner). make fullscale: black,
+       5 mV above reset and 40.5 LSB at tt and ff_hot, and eight mismatch
+       samples at ff_hot, recorded in doc/fullscale.rst. blk_leak at the
+       excursions of a dark conversion. The top-plate drift of about 1 LSB
+       stays open (pending key full_scale_drift).
+   * - RV2
+     - The ripple testbench applies the ripple centred on vdd from before
+       auto-zero. A counter ripples the supply only while it counts, as a
+       droop, which the row never saw.
+     - serious
+     - The ripple testbench adds a third conversion with a 0 to -40 mV square
+       from the first count, and code_shift_lsb is the worse of the centred
+       and the droop case for each sample.
+     - ripple_shift. tests/ripple.test picks the worse case in both orders.
+   * - RV3
+     - The offset is set by the second stage and the latch over G of about 14,
+       with a thin margin for the drawn core.
+     - serious
+     - Cascaded output storage: lc_gain2 stores its own offset on 40 fF at its
+       outputs while azo is closed.
+     - offset_sigma and offset_sigma_stretch. Attempts in doc/failures.rst.
+   * - RV4
+     - The CMFB loop is shown only in the conversion state, while its load
+       changes with azo.
+     - serious
+     - The cmfb testbench runs two copies of the core, one in each state, each
+       with its own operating-point, sign and crossing checks. pm_deg is the
+       worse.
+     - cmfb_pm, with pm_az_deg and pm_conv_deg printed beside it.
+       tests/cmfb.test picks the worse state in both orders.
+   * - RV5
+     - 10 GOhm holds put the floating inputs at 0.69 to 0.76 V instead of vcm.
+     - moderate
+     - 1 GH inductors to the auto-zero levels, a short at DC and open over the
+       .ac and .noise ranges. The inputs' operating point is printed.
+     - cmfb and noise testbenches, blk_core.
+   * - RV6
+     - conv stops with "timestep too small" at ss, 1.08 V, 85 C, and the
+       crossings were not run.
+     - serious
+     - make crossings runs conv and the block testbenches at ss and ff at
+       1.08 V and 85 C and at fs and sf. The latch clock gate removed the
+       stops of conv (see doc/failures.rst).
+     - make crossings, recorded in doc/crossings.rst.
+   * - RV7
+     - The fixed delay count and the delay nominal came from an earlier
+       preamplifier.
+     - minor
+     - Both measured again at tt on the present column.
+     - code_error_tt, delay_spread, with the run cited beside each constant.
+   * - RV8
+     - CI took 26 minutes before the drawn core and the new rows.
+     - minor
+     - Offset on a 1/8 LSB ramp over 60 clocks, delay windows of 104 and 48
+       clocks, ripple on a 1/8 LSB ramp over 60 clocks.
+     - CI's CPU table in doc/cpu_time.rst.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR1
+     - Extraction renumbers devices, so probes of device currents and
+       capacitances inside lc_core stop with "no such vector".
+     - serious
+     - Replica meters outside the cells for the tail currents (startup),
+       node capacitances by AC injection (noise), and every inner net that a
+       testbench probes labelled on metal.
+     - startup, noise and cmfb on the extracted core. tests/probes.test fails
+       on any probe into lc_core other than outp, outn, xpre.vgl, xpre.cmfb and
+       xpre.tail.
+   * - PR2
+     - Two Caz side by side leave 0.16 um to the neighbouring column.
+     - serious
+     - Every shape at least half its spacing rule inside the cell's edge.
+     - DRC of a three-column array of lc_core in signoff/lc_core.toml.
+   * - PR3
+     - The stored-node drift scatters about 50% from column to column.
+     - serious
+     - Design for at most 0.3 LSB of drift at ff_hot and record eight
+       mismatch samples.
+     - full_scale row and make fullscale (eight samples at ff_hot).
+   * - PR4
+     - Crossing corners in signoff/ would run every row at them.
+     - serious
+     - ss and ff crossings with --at on the existing corners, fs and sf in
+       benches/crossings.toml outside signoff/.
+     - make crossings. CI's corners unchanged.

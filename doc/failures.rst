@@ -110,3 +110,55 @@ Start-up stopped at ss_cold
     edge 2.44 us into the run at ss_cold, with the preamplifier static. The deck
     now sets abstol to 1e-13 A and chgtol to 1e-16 C, and the run settles in
     1.16 us.
+
+Dark codes early over a full-scale conversion
+    A full 1024-count conversion at ff_hot read a black pixel 9 counts early
+    against its window. For the first microseconds of a dark conversion the
+    signal-side plate sits 0.66 V below vcm, the preamplifier railed (outputs at
+    0.09 and 1.32 V), and Caz carried the swing to in2p at a few mV, where the
+    NMOS half of its auto-zero gate leaks with no gate drive left. Antiparallel
+    NMOS diodes (2 x 0.5 um) across outp and outn now hold the outputs within
+    about 0.2 V of vcmo at ff_hot, so in2p and in2n stay within about 0.3 V of
+    vb2 and the tail stays saturated. The same black pixel reads 13 over the
+    full conversion against 12 in its window at ff_hot (schematic).
+    The top plates still lose about 0.8 mV differentially over a full dark
+    conversion at ff_hot, because the input pair's gate current changes sign
+    on the side whose gate is 0.66 V low (about 35 pA between inp and inn at
+    the start, against 0 at balance). That is about 1 LSB at the input, above
+    the 0.3 LSB that the drift should stay under, and it stays open in
+    signoff/pending with its figure.
+
+Second stage's offset in the sum
+    The offset row was set by the second stage (about 4 mV at in2) and the
+    latch over a G of about 14. The second stage now stores its own offset on
+    40 fF at its outputs while azo is closed, with PMOS switches to vb3, a new
+    tap at 0.7 vdd on the vcmo divider. Only the latch's offset over G A2 is
+    left of the two. Attempts on the stretch row (0.4 mV), 20 samples at
+    ff_hot on the schematic:
+
+    * first cut, no output storage on the second stage: 0.469 mV;
+    * attempt 1, output storage on the second stage with the output clamp and
+      the gated latch clock: 0.467 mV (signoff sim offset at ff_hot), with a
+      mean of 0.99 mV and one sample at 2.34 mV.
+
+    The second stage's offset was therefore not the term that sets the sigma.
+    The stretch row stays open after this one recorded attempt.
+
+Latch stuck at its balance point during auto-zero
+    With the second stage's outputs stored, both latch inputs sit on vb3
+    through equal switches during auto-zero. A nominal run has no asymmetry
+    and no noise, so the StrongARM took each evaluation to its exact balance
+    point and ngspice stopped with "timestep too small" (conv at tt after
+    125 ns, ripple at ss_cold). The latch clock is now gated by azo, so the
+    latch rests in precharge through auto-zero. The conv, ripple and full-scale
+    testbenches run at every corner with the default tolerances, and no
+    kickback lands on o2p and o2n at the instant their storage opens.
+
+Leakage testbench states
+    The first leakage testbench set in2p below vb2 with a parameter expression
+    of the form {start > 0.5 ? -swing : 0}, which ngspice evaluated with the
+    wrong sign, so both sides sat above vb2. With the offsets taken from a copy
+    of vb2 through a VCVS, the operating point then found a solution with vb2
+    at -0.77 V through the off switches' junctions. The testbench now reads
+    vb2 and vb3 from a first operating point and sets both sides as constants
+    with the sign outside the conditional.

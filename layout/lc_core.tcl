@@ -1,9 +1,6 @@
-# Run from the repository root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lc_core.tcl
-# With LC_CORE_TOP=lc_core_array3 in the environment it writes the array's GDS instead.
-# Magic drops the rsil's EXTBlock from every GDS after the first of a session, so each
-# GDS gets a session of its own.
-
 set out build/layout
+# Magic drops the rsil's EXTBlock from every GDS after the first of a session, so the array
+# is written by a second run with LC_CORE_TOP=lc_core_array3.
 set top [expr {[info exists env(LC_CORE_TOP)] ? $env(LC_CORE_TOP) : "lc_core"}]
 file mkdir $out
 cd $out
@@ -24,34 +21,40 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc snap {value} { return [expr {0.01*round($value/0.01)}] }
 
-# Centred square of side size
+# Centred square
 proc square {layer x y size} {
     set half [expr {$size/2.0}]
     rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
 }
 
-# Cut between two metals, both pads 0.3 um square
 # Cut between two metals. Metal2 and Metal4 pads are long in x, Metal3 pads long in y, to
 # meet the minimum area where a via stands alone.
-proc pad {layer x y} {
+proc pad {layer x y long} {
     switch $layer {
-        metal2 - metal4 - metal5 { rect $layer [expr {$x-0.25}] [expr {$y-0.15}] [expr {$x+0.25}] [expr {$y+0.15}] }
+        metal2 - metal4 - metal5 {
+            if {$long} {
+                rect $layer [expr {$x-0.25}] [expr {$y-0.15}] [expr {$x+0.25}] [expr {$y+0.15}]
+            } else {
+                square $layer $x $y 0.3
+            }
+        }
         metal3 { rect $layer [expr {$x-0.15}] [expr {$y-0.25}] [expr {$x+0.15}] [expr {$y+0.25}] }
         default { square $layer $x $y 0.3 }
     }
 }
-proc via {level x y} {
+proc via {level x y {long 1}} {
     set lower [dict get {1 metal1 2 metal2 3 metal3 4 metal4} $level]
     set upper [dict get {1 metal2 2 metal3 3 metal4 4 metal5} $level]
-    pad $lower $x $y
-    pad $upper $x $y
+    pad $lower $x $y $long
+    pad $upper $x $y $long
     square via$level $x $y 0.2
 }
 
 # TRACKS
-# Vertical Metal3 tracks on a 0.52 um pitch, the outer ones 0.45 um inside the cell edge.
+# Vertical Metal3 tracks on a 0.52 um pitch, symmetric about the centre line at x = 5 um.
+# Paired nets sit on mirrored tracks (inp and inn, outp and outn, in2p and in2n).
 set pitch 0.52
-proc track_x {index} { return [expr {0.6 + $::pitch*$index}] }
+proc track_x {index} { return [expr {5.0 + $::pitch*($index - 8.5)}] }
 array set track {
     vss 0 vbn 1 vbc 2 vcmo 3 inp 4 outp 5 tail 6 cmfb 7
     vgl 8 in2p 8 sense 9 in2n 9 cs1 10 cs2 10 c3 10
@@ -69,14 +72,18 @@ proc reach {net y} {
     }
 }
 
-# Horizontal Metal2 from x1 to x2 at y, then down to the net's track
+# Metal2 across the pins at y, on to the net's track
 proc stub {net y xs} {
     set xt [track_x $::track($net)]
     lappend xs $xt
     set low [tcl::mathfunc::min {*}$xs]
     set high [tcl::mathfunc::max {*}$xs]
+    if {$high - $low < 0.2} {
+        set middle [expr {($low+$high)/2.0}]
+        set low [expr {$middle-0.1}] ; set high [expr {$middle+0.1}]
+    }
     rect metal2 [expr {$low-0.15}] [expr {$y-0.15}] [expr {$high+0.15}] [expr {$y+0.15}]
-    via 2 $xt $y
+    via 2 $xt $y 0
     reach $net $y
 }
 
@@ -109,6 +116,7 @@ proc device_cell {type w l} {
             dict set found $pin [list [snap [expr {($x1+$x2)/2.0}]] [snap [expr {($y1+$y2)/2.0}]]]
         }
     }
+    # The rsil generator labels no pins. Its end contacts sit 0.2 um past the body.
     if {$type eq "rsil"} {
         set half [expr {$l/2.0 + 0.2}]
         dict set found 1 [list 0.0 $half]
@@ -121,51 +129,52 @@ proc device_cell {type w l} {
     return $name
 }
 
-proc instance {name cell x y} {
+proc instance {name cell x y {orientation 0}} {
     box position [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
     identify [string map {/ _} $name]
 }
 
 # ROWS
-# Every row holds one transistor, or two alike that share all their nets. The gate goes up
-# to its Metal2 stub above the device, drain and source go down to two stubs below it.
+# A row holds one transistor, or two side by side about the centre line. The gate goes up to
+# its Metal2 stub above the device, drain and source go down to two stubs below it. A pair
+# shares its gate and source nets. Its drains share a net too, unless the right device is
+# mirrored, which puts each drain on the outer side and keeps the two drain stubs apart.
 set ytop 0.0
-proc row {type w l names drain gate source} {
+proc row {type w l names drain gate source {mirror 0}} {
     global ytop
     set cell [device_cell $type $w $l]
     lassign [dict get $::pins($cell) bbox] bx1 by1 bx2 by2
-    set height [expr {$by2 - $by1}]
     set ygate [expr {$ytop - 0.15}]
     set y0 [expr {$ytop - 0.45 - $by2}]
     set ydrain [expr {$y0 + $by1 - 0.35}]
     set ysource [expr {$y0 + $by1 - 0.9}]
-    set count [llength $names]
-    set offset [expr {$count == 1 ? 0.0 : ($bx2 - $bx1)/2.0 + 0.3}]
-    set xs {}
-    if {$count == 1} { set xs {5.0} } else { set xs [list [expr {5.0-$offset}] [expr {5.0+$offset}]] }
-    set gx {} ; set dx {} ; set sx {}
-    foreach name $names x $xs {
-        instance $name $cell $x $y0
-        puts "ROW $name $x $y0"
-        lassign [dict get $::pins($cell) G] px py
-        set px [expr {$x+$px}] ; set py [expr {$y0+$py}]
-        rect metal1 [expr {$px-0.1}] $py [expr {$px+0.1}] $ygate
-        via 1 $px $ygate
-        lappend gx $px
-        lassign [dict get $::pins($cell) D] px py
-        set px [expr {$x+$px}] ; set py [expr {$y0+$py}]
-        rect metal1 [expr {$px-0.1}] $py [expr {$px+0.1}] $ydrain
-        via 1 $px $ydrain
-        lappend dx $px
-        lassign [dict get $::pins($cell) S] px py
-        set px [expr {$x+$px}] ; set py [expr {$y0+$py}]
-        rect metal1 [expr {$px-0.1}] $py [expr {$px+0.1}] $ysource
-        via 1 $px $ysource
-        lappend sx $px
+    if {[llength $names] == 1} {
+        set xs {5.0}
+    } else {
+        set offset [expr {($bx2 - $bx1)/2.0 + 0.3}]
+        set xs [list [expr {5.0-$offset}] [expr {5.0+$offset}]]
+    }
+    if {[llength $drain] == 1} { set drain [lrepeat [llength $names] $drain] }
+    set gx {} ; set sx {}
+    foreach name $names x $xs net $drain {
+        set flip [expr {$mirror && $x > 5.0}]
+        set sign [expr {$flip ? -1 : 1}]
+        instance $name $cell $x $y0 [expr {$flip ? "h" : "0"}]
+        foreach pin {G D S} level [list $ygate $ydrain $ysource] {
+            lassign [dict get $::pins($cell) $pin] px py
+            set px [expr {$x + $sign*$px}] ; set py [expr {$y0+$py}]
+            rect metal1 [expr {$px-0.1}] $py [expr {$px+0.1}] $level
+            via 1 $px $level
+            switch $pin {
+                G { lappend gx $px }
+                S { lappend sx $px }
+                D { lappend dx($net) $px }
+            }
+        }
     }
     stub $gate $ygate $gx
-    stub $drain $ydrain $dx
+    foreach net [array names dx] { stub $net $ydrain $dx($net) }
     stub $source $ysource $sx
     set ytop [expr {$ysource - 0.15 - 0.3}]
 }
@@ -249,10 +258,13 @@ row nmos 2 0.5 xpre/xk1 outp outp outn
 row nmos 2 0.5 xpre/xk2 outn outn outp
 
 # INPUT QUAD
+# Common centroid along the column, with a dummy at each end tied off to vss.
 tap ptap
+row nmos 1 1 xpre/xdummy1 vss vss vss
 row nmos 1 1 xpre/xin1a outn inp tail
 row nmos 1 1 {xpre/xin2a xpre/xin2b} outp inn tail
 row nmos 1 1 xpre/xin1b outn inp tail
+row nmos 1 1 xpre/xdummy2 vss vss vss
 
 # TAIL
 tap ptap
@@ -263,15 +275,13 @@ row nmos 1 2 {xpre/xt7 xpre/xt8} tail vbn vss
 tap ptap
 
 # AUTO-ZERO SWITCHES
-row nmos 0.3 0.13 xaz/xnp in2p azo vb2
-row nmos 0.3 0.13 xaz/xnn in2n azo vb2
+row nmos 0.3 0.13 {xaz/xnp xaz/xnn} {in2p in2n} azo vb2 1
 row nmos 0.15 0.13 xaz/xib azob azo vss
 tap ptap
 set well_top $ytop
 set ytop [expr {$ytop - 0.6}]
 tap ntap
-row pmos 0.6 0.3 xaz/xpp in2p azob vb2
-row pmos 0.6 0.3 xaz/xpn in2n azob vb2
+row pmos 0.6 0.3 {xaz/xpp xaz/xpn} {in2p in2n} azob vb2 1
 row pmos 0.3 0.13 xaz/xia azob azo vdd
 tap ntap
 rect nwell 0.35 [expr {$ytop + 0.35}] 9.65 $well_top
@@ -331,6 +341,11 @@ set ports {inp inn in2p in2n vcmo vbn vbc vb2 azo vdd vss}
 foreach net {vdd vss vbn vbc vcmo vb2 azo} {
     reach $net [expr {$bottom + 0.3}]
     reach $net -0.3
+}
+# Paired nets get tracks of equal length, so that their wiring loads match
+foreach {plus minus} {inp inn outp outn} {
+    foreach y $span($minus) { reach $plus $y }
+    foreach y $span($plus) { reach $minus $y }
 }
 foreach net [array names span] {
     lassign $span($net) low high
