@@ -19,7 +19,7 @@ RUNS := build/runs
 
 cases: logic
 	mkdir -p $(RUNS)
-	signoff sim $(CONFIG) case_rampn --corner tt,ss_cold --at dramp=0,0.005,-0.005,0.03,-0.03 | tee $(RUNS)/case_rampn.log
+	signoff sim $(CONFIG) case_rampn -j 2 --corner tt,ss_cold --at dramp=0,0.005,-0.005,0.03,-0.03 | tee $(RUNS)/case_rampn.log
 	signoff sim $(CONFIG) case_black --corner tt | tee $(RUNS)/case_black.log
 	signoff sim $(CONFIG) blk_leak --corner ff_hot --at vdd=1.32,1.08 | tee $(RUNS)/blk_leak.log
 

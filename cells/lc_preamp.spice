@@ -29,16 +29,17 @@ xl2a outn vgl vdd vdd sg13_lv_pmos w=1.47u l=1.2u
 xl2b outn vgl vdd vdd sg13_lv_pmos w=1.47u l=1.2u
 
 * OUTPUT BAND LIMIT
-* 40 fF a side is the dominant pole of the common-mode loop and sets tau1 near 18 ns, which
-* also cuts the noise that the stage passes above 10 MHz by 40%.
-xbwp outp vss cap_cmim w=5.2u l=5.2u
-xbwn outn vss cap_cmim w=5.2u l=5.2u
+* 30 fF a side is the dominant pole of the common-mode loop on the schematic, where it leaves
+* 50 degrees at ff_hot. The drawn outputs add about 60 fF of wiring each, mostly to the rails
+* beside their tracks, which lifts the drawn margin and tau1.
+xbwp outp vss cap_cmim w=4.4u l=4.4u
+xbwn outn vss cap_cmim w=4.4u l=4.4u
 
 * OUTPUT CLAMP
-* Antiparallel diodes hold outp and outn within about 0.2 V of each other's mirror image at
-* ff_hot (0.24 V at ss_cold). A dark conversion starts 0.66 V below the trip, and without the
-* clamp the outputs rail for microseconds, drive in2p to a few mV through Caz and let the
-* auto-zero switches leak. Off near balance: a few nS at ff_hot against the 4.5 uS output.
+* Antiparallel diodes hold outp and outn within about 0.4 V of each other at ff_hot (0.47 V at
+* ss_cold). A dark conversion starts 0.66 V below the trip, and without the clamp the outputs
+* rail for microseconds, drive in2p to a few mV through Caz and let the auto-zero switches
+* leak. Off near balance: a few nS at ff_hot against the 4.5 uS of the output.
 xk1 outp outp outn vss sg13_lv_nmos w=2u l=0.5u
 xk2 outn outn outp vss sg13_lv_nmos w=2u l=0.5u
 

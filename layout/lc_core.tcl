@@ -52,13 +52,16 @@ proc via {level x y {long 1}} {
 
 # TRACKS
 # Vertical Metal3 tracks on a 0.52 um pitch, symmetric about the centre line at x = 5 um.
-# Paired nets sit on mirrored tracks (inp and inn, outp and outn, in2p and in2n).
+# Paired nets sit on mirrored tracks (inp and inn, outp and outn, in2p and in2n). inp and inn
+# run between the rails and the quiet bias lines, away from outp and outn, because the
+# preamplifier's gain would turn any output-to-input coupling into a Miller load on the plates.
+# outp and outn run most of the height, so their outer neighbours are the rails.
 set pitch 0.52
 proc track_x {index} { return [expr {5.0 + $::pitch*($index - 8.5)}] }
 array set track {
-    vss 0 vbn 1 vbc 2 vcmo 3 inp 4 outp 5 tail 6 cmfb 7
+    vbc 0 inp 1 vbn 2 vcmo 3 vss 4 outp 5 tail 6 cmfb 7
     vgl 8 in2p 8 sense 9 in2n 9 cs1 10 cs2 10 c3 10
-    azob 11 outn 12 inn 13 vb2 14 azo 15 vdd 17
+    azob 11 outn 12 vdd 13 azo 14 inn 16 vb2 17
 }
 # y extent of every net's track, grown as connections are made
 array set span {}
@@ -331,8 +334,8 @@ proc capacitor {name w l top bottom side} {
 }
 capacitor xaz/xcazp 3.6 18.2 in2p outp left
 capacitor xaz/xcazn 3.6 18.2 in2n outn right
-capacitor xpre/xbwp 5.2 5.2 outp vss left
-capacitor xpre/xbwn 5.2 5.2 outn vss left
+capacitor xpre/xbwp 4.4 4.4 outp vss left
+capacitor xpre/xbwn 4.4 4.4 outn vss left
 set bottom $ytop
 
 # TRACKS AND LABELS

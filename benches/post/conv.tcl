@@ -3,10 +3,11 @@
 source [file join [file dirname [info script]] runlog.tcl]
 
 namespace eval conv {
-    # Fixed delay count, measured once at tt and used at every corner. The
-    # schematic's conv run at tt read 973, 513 and 53 against ideal codes of
-    # 975, 515 and 55. The present schematic reads 973, 512 and 52 there.
-    variable delay_count 2
+    # Fixed delay count, measured once at tt and used at every corner. The conv
+    # run at tt on the extracted lc_core (signoff sim signoff/liftcolumn.toml conv
+    # --corner tt) read 971, 510 and 50 against ideal codes of 975, 515 and 55, a
+    # latency of 4.7 counts on average.
+    variable delay_count 5
     variable tolerance 2
 }
 
