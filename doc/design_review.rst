@@ -246,7 +246,11 @@ other stimuli. The findings and their covers:
      - The fixed delay count and the delay nominal came from an earlier
        preamplifier.
      - minor
-     - Both measured again at tt on the present column.
+     - Both measured again at tt on the column with the extracted lc_core.
+       conv read 971, 510 and 50 against 975, 515 and 55, a latency of 4.7
+       counts, so the count is now 5 (benches/post/conv.tcl). delay_nominal
+       read 31.7 ns (benches/post/delay_nominal.txt), up from 18.8 ns on the
+       schematic because the drawn outputs carry about 60 fF of wiring each.
      - code_error_tt, delay_spread, with the run cited beside each constant.
    * - RV8
      - CI took 26 minutes before the drawn core and the new rows.

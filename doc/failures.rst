@@ -120,13 +120,27 @@ Dark codes early over a full-scale conversion
     NMOS diodes (2 x 0.5 um) across outp and outn now hold the outputs within
     about 0.2 V of vcmo at ff_hot, so in2p and in2n stay within about 0.3 V of
     vb2 and the tail stays saturated. The same black pixel reads 13 over the
-    full conversion against 12 in its window at ff_hot (schematic).
+    full conversion against 12 in its window at ff_hot on the schematic, and
+    11 against 9 on the extracted core.
     The top plates still lose about 0.8 mV differentially over a full dark
     conversion at ff_hot, because the input pair's gate current changes sign
     on the side whose gate is 0.66 V low (about 35 pA between inp and inn at
     the start, against 0 at balance). That is about 1 LSB at the input, above
     the 0.3 LSB that the drift should stay under, and it stays open in
-    signoff/pending with its figure.
+    signoff/pending with its figure. Attempts on the full_scale row (a black
+    pixel over 1024 counts within 1 LSB of its window code):
+
+    * attempt 1, the output clamp: the shift at ff_hot fell from 9 counts to
+      1 on the schematic and 2 on the extracted core (black pixel), and to 2
+      for the pixel 5 mV above reset and the 40.5 LSB level on the schematic;
+    * attempt 2, second-stage storage of 80 fF instead of 40 fF: the storage
+      drift fell from 9.3 to 7.7 mV at ff_hot for the pixel 5 mV above reset,
+      and the shift stayed at 2, since the top plates set it. The storage was
+      kept at 40 fF.
+
+    A third attempt must cut the change of the gate current on the plates,
+    for example with a smaller input gate area or with the CMFB feed gates
+    moved off inp and inn (about a sixth of the difference).
 
 Second stage's offset in the sum
     The offset row was set by the second stage (about 4 mV at in2) and the
@@ -162,3 +176,15 @@ Leakage testbench states
     at -0.77 V through the off switches' junctions. The testbench now reads
     vb2 and vb3 from a first operating point and sets both sides as constants
     with the sign outside the conditional.
+
+Drawn core slower than its schematic, with a Miller load on the plates
+    The first drawn lc_core ran inp and inn on the Metal3 tracks next to outp
+    and outn along most of the strip. The extraction showed 7.6 fF from inp to
+    outp (and inn to outn), which the preamplifier's gain turns into positive
+    feedback onto the floating plates, and 43 fF of wiring on each output. The
+    column's latency rose from 2 to 6 or 7 counts at tt. inp and inn now run
+    beside the bias lines, 0.2 fF from the outputs, and the rails run beside
+    outp and outn. The outputs then carry about 65 fF of wiring each, so the
+    band-limit caps went from 40 to 30 fF, which keeps 55 degrees of CMFB
+    margin on the schematic and gives 70 degrees on the extracted core. The
+    latency at tt is 4.7 counts and the fixed delay count is 5.

@@ -15,24 +15,25 @@ counter, and a column register keeps the count of the first decision.
              | rs (T-switch)            | ss
  rampn ---rr-+-[Cr 300f]- inn   inp -[Cs 300f]-+-sr--- rampp
                         |        |    (PMOS azn, azp to vcm)
-                    lc_preamp  NMOS pair, PMOS loads, CMFB to vcmo
+                    lc_preamp  NMOS pair, PMOS loads, CMFB to vcmo, output clamp
                         |        |  outp outn
                       lc_az     Caz 100f, azo ties in2p in2n to vb2
-                        |        |  in2p in2n
-                    lc_gain2    NMOS pair, weak cross pair, rppd dividers
-                        |        |  o2p o2n
-                    lc_latch    StrongARM on the falling clock edge, SR latch
+                        |        |  in2p in2n          (lc_core, drawn)
+                    lc_gain2    NMOS pair, weak cross pair, rppd dividers,
+                        |        |  40f output storage, azo ties o2p o2n to vb3
+                    lc_latch    StrongARM on the falling clock edge, held in
+                             |  precharge while azo is high, SR latch
                              |  cmp
                          lc_reg  stores cnt at the first decision
- lc_bias: 2 uA into a unit diode, filtered to every tail, vcmo and vb2
+ lc_bias: 2 uA into a unit diode, filtered to every tail, vcmo, vb2 and vb3
  lc_seq:  phases, pixel transfer, window, down counter
 ```
 
 The ramp on the reset capacitor (rampn) is static at the pixel's reset level.
 rampp starts 1008 LSB below it and rises one LSB (0.78125 mV) on each rising
 clock edge while cnt counts down from 1023, so a brighter pixel gives a larger
-code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 13
-and never runs past the end of the ramp.
+code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 10
+(15 less the column's latency of 5 counts) and never runs past the end of the ramp.
 
 ## Results
 
@@ -65,22 +66,29 @@ doc/cpu_time.rst.
 ## Tools
 
 - `signoff`, the project's sign-off command, installed on the build machine.
-  Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it
-  ends in SIGNOFF OPEN, with every open item in signoff/pending.
+  Its last line is the verdict, and only SIGNOFF PASS is signed off.
+  signoff/lc_core.toml (the drawn core) and signoff/liftcolumn.toml (the
+  column) are its two configurations. Every open item is in signoff/pending.
 - ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, Verilator (through
-  ngspice's vlnggen and d_cosim), tclsh 8.6 with tcllib, GNU make.
+  ngspice's vlnggen and d_cosim), Magic, netgen and KLayout (with its Python
+  module under $PYTHON_EXE for the layout plot), tclsh 8.6 with tcllib, GNU
+  make.
 
 ## Use
 
 ```
+make layout      # lc_core and a three-column array from layout/lc_core.tcl, in build/layout
 make conv        # three pixel levels converted at typical, codes printed
-.ci/run          # what CI runs: builds, signoff run, own tests, open items
+.ci/run          # what CI runs: builds, signoff run on both configurations, own tests, open items
 ```
 
 `.ci/run` installs any missing Debian package and calls `make ci`. The own
 tests (`make test`) cover the measurement scripts under benches/post and end
-in a line `N passed, N failed`. `make cases` and `make blocks` run the review
-cases and the block testbenches, which stay outside CI.
+in a line `N passed, N failed`. Longer runs stay outside CI and write their
+records into doc/: `make fullscale` (full 1024-count conversions,
+doc/fullscale.rst), `make crossings` (the crossings of the ranges,
+doc/crossings.rst), `make cases` and `make blocks` (review cases and block
+testbenches, logs in build/runs/), and `make plot-layout` (doc/lc_core.png).
 
 ## Column ports
 
@@ -113,8 +121,9 @@ cases and the block testbenches, which stay outside CI.
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and the column |
+| layout | Magic Tcl script of lc_core, its array's netlist, the plot script |
 | rtl | lc_seq, lc_reg and the cosimulation wrapper |
 | benches | testbenches of the rows, block testbenches, their Tcl post-processing |
-| signoff | the configuration, the locked limits and the open items |
-| tests | tests of the post-processing, cases and fixtures |
-| doc | design review table, failure notes, CPU time |
+| signoff | the two configurations, the locked limits and the open items |
+| tests | tests of the post-processing, cases, planted faults |
+| doc | design review table, failure notes, CPU time, full-scale and crossings records, layout plot |
