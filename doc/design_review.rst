@@ -27,9 +27,9 @@ signoff/pending.
        the last step, cnt stops at 0, and the register clears when conv rises and
        stores 0 with valid when no decision came.
      - lc_reg and lc_seq as written. Case testbench case_black
-       (tests/cases/black_conv.sp, make cases), rampn at reset, on the
-       preamplifier with its cross pair at tt: a black pixel read 12 and a
-       pixel 5 mV above reset read 6. The logic
+       (tests/cases/black_conv.sp, make cases), rampn at reset, at tt on the
+       present column with the extracted core: a black pixel read 10, a
+       pixel 5 mV above reset 4 and the 40.5 LSB level 51. The logic
        testbench's cases (no decision, decision after the last step, cmp high
        from the first count, no wrap) are not built yet (pending key
        logic_testbench).
@@ -98,8 +98,11 @@ signoff/pending.
        +-30 mV, at tt and ss_cold, run by make cases. On the preamplifier with
        its cross pair, tt without mismatch read 0.586 mV at dramp 0, 20 and
        30 mV (no shift at the 0.05 mV step), but one mismatch sample moved by
-       2.4 mV between 0 and 20 mV. The cases have not been run again on the
-       present preamplifier (pending key cases_rerun).
+       2.4 mV between 0 and 20 mV. make cases on the present column with the extracted core
+       moved the trip by +-0.59 mV for dramp of +-30 mV at tt (+0.59 and
+       -0.49 mV at ss_cold) and by one 0.1 mV step for +-5 mV, against
+       0.05 mV, because the drawn inp carries 6 fF more wiring than inn
+       (pending key rampn_sensitivity).
    * - DR7
      - With diode loads the second stage's output common mode falls to 0.3 to
        0.55 V at ss_cold, and the StrongARM needs 4 to 10 ns against a 5 ns half

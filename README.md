@@ -37,31 +37,29 @@ code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 10
 
 ## Results
 
-All figures come from the schematic (cells/*.spice with estimated wire loads),
-from the whole sign-off run that CI makes (`signoff run signoff/liftcolumn.toml`,
-at every corner and with 20 or 8 fixed-seed mismatch samples where a row asks
-for them). lc_core is not drawn yet, so the rows that the specification takes
-on the extracted core are judged on the schematic and stay open in
-signoff/pending.
+lc_core is drawn (layout/lc_core.tcl, doc/lc_core.png) and every row of
+signoff/liftcolumn.toml simulates its extracted netlist with the other blocks
+as schematics. The figures below come from single runs while designing, each
+named beside it. CI's whole sign-off run prints every row at every corner, and
+its table lands in build/signoff/liftcolumn/spec/table.md.
 
-| row | limit | tt | ss_cold | ff_hot |
+| figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pixel levels converted (conv) | 3 | 3 | 3 | 3 |
-| code error after the fixed delay count of 2 | 1 LSB at tt, 2 at corners | 1 LSB | 1 LSB | 1 LSB |
-| column power | 90 uW at tt | 80 uW | 67 uW | 96 uW |
-| residual offset sigma, 20 samples | 0.6 mV (0.4 stretch) | 0.415 mV | 0.434 mV | 0.469 mV |
-| code shift under 40 mV of 100 MHz ripple, 8 samples | 1 LSB | 0.19 LSB | 0.13 LSB | 0.44 LSB |
-| CMFB phase margin | 50 deg | 61.2 deg | 63.7 deg | 59.6 deg |
-| start-up to 2% | 2 us | 1.15 us | 1.16 us | 1.17 us |
-| comparator noise at 85 C, estimate | 350 uV | 277 uV | 280 uV | |
-| delay less the typical nominal, 8 samples (stretch) | +-5 ns | | 3.65 ns worst over the corners | |
+| lc_core width, DRC errors (cell, three-column array), LVS | `signoff run signoff/lc_core.toml`, extracted | 9.3 um, 0 and 0, match | | |
+| CMFB phase margin, both states | `signoff run signoff/lc_core.toml`, extracted | 69.8 deg | 70.8 deg | 69.9 deg |
+| CMFB phase margin, both states | `signoff sim ... cmfb --schematic`, schematic | 56.5 deg | 59.1 deg | 55.3 deg |
+| conv codes (ideal 975, 515, 55; delay count 5) | `signoff sim ... conv`, extracted | 971, 510, 50 | 972, 511, 51 | 970, 509, 49 |
+| typical nominal delay | `signoff sim ... delay_nominal --corner tt`, extracted | 31.7 ns | | |
+| black pixel, window and full 1024-count codes | make fullscale, extracted | 10, 10 | | 9, 11 |
+| offset sigma, 20 samples | `signoff sim ... offset --corner ff_hot`, schematic before the drawn core | | | 0.467 mV |
 
-The codes at tt were 973, 512 and 52 against ideal codes of 975, 515 and 55.
-The noise figure is an estimate from .noise, counted twice for auto-zero, plus
-the sampled kT/C of Cs, Cr and Caz, because ngspice has no periodic noise
-analysis. The whole table of the last run lands in
-build/signoff/liftcolumn/spec/table.md, and the CPU time of the run in
-doc/cpu_time.rst.
+The black pixel over a full conversion at ff_hot misses the project's own
+full_scale row by 1 LSB, and the offset misses the 0.4 mV stretch row. Both
+stay open in signoff/pending with their causes, and doc/failures.rst records
+the attempts. doc/fullscale.rst and doc/crossings.rst hold the runs outside
+CI. The noise figure is an estimate from .noise, counted twice for auto-zero,
+plus the sampled kT/C of Cs, Cr and Caz, because ngspice has no periodic
+noise analysis.
 
 ## Tools
 
