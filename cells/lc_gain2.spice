@@ -37,8 +37,8 @@ xcop o2p d2p cap_cmim w=5.2u l=5.2u
 xcon o2n d2n cap_cmim w=5.2u l=5.2u
 
 * STORAGE SWITCHES
-* PMOS only, since vb3 sits at 0.7 vdd. Off, o2p stays at least 0.1 V under vdd, and
-* l=0.3u keeps the drain-induced leakage there small.
+* PMOS only, since vb3 sits at 0.7 vdd. l=0.3u cuts the drain-induced leakage when o2p or
+* o2n swings up towards vdd during a conversion.
 xsp o2p azob vb3 vdd sg13_lv_pmos w=0.5u l=0.3u
 xsn o2n azob vb3 vdd sg13_lv_pmos w=0.5u l=0.3u
 xia azob azo vdd vdd sg13_lv_pmos w=0.3u l=0.13u
