@@ -60,10 +60,10 @@ Iinja 0 xcorea.xpre.vgl dc 0 ac 0
 * TAIL METERS
 * One unit at vbn with its drain held at the tail voltage carries an eighth of the tail.
 XTM tmd vbn 0 0 sg13_lv_nmos w=1u l=2u
-Etm tms 0 xcore.xpre.tail 0 1
+Etm tms 0 xcore.tail 0 1
 Vtm tms tmd 0
 XTMA tmda vbna 0 0 sg13_lv_nmos w=1u l=2u
-Etma tmsa 0 xcorea.xpre.tail 0 1
+Etma tmsa 0 xcorea.tail 0 1
 Vtma tmsa tmda 0
 
 .control

@@ -12,11 +12,12 @@
 .param vrampn={vrst+dramp}
 
 * FINE RAMP
-* 1/8 LSB a clock over 60 clocks, from -3.5 to +3.9 LSB about the dark trip.
-* The ideal trip is the count where the ramp first reaches rampn. The samples
-* trip within about 2 LSB of it and store their count about 2 clocks later,
-* so the window reaches further above the ideal than below it.
-.param fine={lsb/8} zero=995 window=60
+* 1/8 LSB a clock over 60 clocks, from -2.4 to +5.1 LSB about the dark trip.
+* The ideal trip is the count where the ramp first reaches rampn. On the
+* extracted core the samples store their count about 1.1 mV (1.4 LSB) past it
+* at tt and ff_hot, five counts of latency and the plates' charge, with a
+* spread of about 0.6 mV, so the window is centred there: 2.9 mV each way.
+.param fine={lsb/8} zero=1004 window=60
 .param n1=10 nend={n1+64+window+8}
 
 * SUPPLIES AND REFERENCES

@@ -62,7 +62,7 @@ xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftco
 emeterpreg meterpregs 0 xcol.vbn 0 1
 rmeterpreg meterpregs meterpreg 10k
 cmeterpreg meterpreg 0 1p
-emeterpret meterprets 0 xcol.xcore.xpre.tail 0 1
+emeterpret meterprets 0 xcol.xcore.tail 0 1
 rmeterpret meterprets meterpret 10k
 cmeterpret meterpret 0 1p
 emeterpre meterpres 0 meterpret 0 1

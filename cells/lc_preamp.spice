@@ -1,4 +1,6 @@
-.subckt lc_preamp inp inn outp outn vcmo vbn vbc vdd vss
+.subckt lc_preamp inp inn outp outn tail vcmo vbn vbc vdd vss
+* tail is a port so that the core names it at its own level, where the start-up and CMFB
+* testbenches probe it on the schematic and on the drawn core alike.
 
 * INPUT PAIR, COMMON-CENTROID QUAD
 * Drawn ABBA, two devices a side. The gate area is held to 1 um2 a device because the gates

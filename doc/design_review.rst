@@ -282,8 +282,8 @@ Review of the plan for the drawn core
        node capacitances by AC injection (noise), and every inner net that a
        testbench probes labelled on metal.
      - startup, noise and cmfb on the extracted core. tests/probes.test fails
-       on any probe into lc_core other than outp, outn, xpre.vgl, xpre.cmfb and
-       xpre.tail.
+       on any probe into lc_core other than outp, outn, tail, xpre.vgl and
+       xpre.cmfb.
    * - PR2
      - Two Caz side by side leave 0.16 um to the neighbouring column.
      - serious

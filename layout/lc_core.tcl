@@ -59,10 +59,13 @@ proc via {level x y {long 1}} {
 set pitch 0.52
 proc track_x {index} { return [expr {5.0 + $::pitch*($index - 8.5)}] }
 array set track {
-    vbc 0 inp 1 vbn 2 vcmo 3 vss 4 outp 5 tail 6 cmfb 7
+    vbc 0 inp 1 vbn 2 vcmo 3 outp 5 tail 6 cmfb 7
     vgl 8 in2p 8 sense 9 in2n 9 cs1 10 cs2 10 c3 10
-    azob 11 outn 12 vdd 13 azo 14 inn 16 vb2 17
+    azob 11 outn 12 vdd 13 azo 14 vss 15 inn 16 vb2 17
 }
+# vss has a second track, mirrored about the centre line: track 15 gives inn the
+# quiet neighbour that vbn is to inp, and track 4 gives outp the rail that vdd is to outn.
+set vss_second 4
 # y extent of every net's track, grown as connections are made
 array set span {}
 proc reach {net y} {
@@ -200,6 +203,10 @@ proc tap {kind} {
     set xt [track_x $::track($net)]
     via 1 $xt $y
     via 2 $xt $y
+    if {$net eq "vss"} {
+        via 1 [track_x $::vss_second] $y
+        via 2 [track_x $::vss_second] $y
+    }
     reach $net $y
     set ytop [expr {$y - 0.25 - 0.6}]
 }
@@ -355,10 +362,13 @@ foreach net [array names span] {
     set x [track_x $track($net)]
     rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
 }
+lassign $span(vss) low high
+set x [track_x $vss_second]
+rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
 set order 0
-# Inner nets carry the flattened schematic name (xpre_vgl for xpre/vgl), so that probes
+# Inner nets carry the flattened schematic name (xpre_vgl for xpre/vgl; tail is the core's own), so that probes
 # still find them when the layout does not match.
-foreach net {inp inn in2p in2n vcmo vbn vbc vb2 azo vdd vss outp outn xpre_vgl xpre_cmfb xpre_tail} {
+foreach net {inp inn in2p in2n vcmo vbn vbc vb2 azo vdd vss outp outn xpre_vgl xpre_cmfb tail} {
     set base [lindex [split $net _] end]
     lassign $span($base) low high
     set x [track_x $track($base)]

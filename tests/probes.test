@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 # the inner nets labelled in the layout, and no device by name.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set labelled {outp outn xpre.vgl xpre.cmfb xpre.tail}
+set labelled {outp outn tail xpre.vgl xpre.cmfb}
 
 # Instance names of lc_core in a deck's text; the column netlist calls it xcore.
 proc core_instances {text} {
@@ -38,7 +38,7 @@ proc stray_probes {text} {
 }
 
 test probes-1 {labelled nets pass} {
-    stray_probes "XCORE inp inn in2p in2n vcmo vbn vbc vb2 azo vdda 0 lc_core\nEtm tms 0 xcore.xpre.tail 0 1\nlet x = v(xcol.xcore.outp)"
+    stray_probes "XCORE inp inn in2p in2n vcmo vbn vbc vb2 azo vdda 0 lc_core\nEtm tms 0 xcore.tail 0 1\nlet x = v(xcol.xcore.outp)"
 } {}
 test probes-2 {a device of the core by name fails} {
     stray_probes "let t = @n.xcol.xcore.xpre.xt1.nsg13_lv_nmos\[ids\]"

@@ -38,7 +38,7 @@ XG in2p in2n o2p o2n vbn2 vb3 azo vddb 0 lc_gain2
 * TAIL METER
 * One unit at vbn with its drain held at the tail voltage carries an eighth of the tail.
 XTM tmd vbn 0 0 sg13_lv_nmos w=1u l=2u
-Etm tms 0 xcore.xpre.tail 0 1
+Etm tms 0 xcore.tail 0 1
 Vtm tms tmd 0
 
 .control
