@@ -3,13 +3,15 @@
 * testbenches probe it on the schematic and on the drawn core alike.
 
 * INPUT PAIR, COMMON-CENTROID QUAD
-* Drawn ABBA, two devices a side. The gate area is held to 1 um2 a device because the gates
-* tunnel about 3.5 pA per um2 into the floating top plates at ff and 85 C. With the switches
-* that leaves inp and inn at 10 pA (13 pA at 1.08 V), the leakage budget.
-xin1a outn inp tail vss sg13_lv_nmos w=1u l=1u
-xin2a outp inn tail vss sg13_lv_nmos w=1u l=1u
-xin2b outp inn tail vss sg13_lv_nmos w=1u l=1u
-xin1b outn inp tail vss sg13_lv_nmos w=1u l=1u
+* Drawn ABBA, two devices a side. The gate area is held to 0.7 um2 a device because the
+* channel tunnels about 14 pA per um2 into the floating top plates at ff and 85 C when on,
+* and almost nothing when off. In a dark conversion the inp side is 0.66 V low and off for
+* microseconds, so that difference drifts the plates apart (0.54 mV at ff_hot at 0.7 um,
+* 0.77 mV at 1 um). Shorter than 0.7 um the pair's output resistance takes too much of A1.
+xin1a outn inp tail vss sg13_lv_nmos w=1u l=0.7u
+xin2a outp inn tail vss sg13_lv_nmos w=1u l=0.7u
+xin2b outp inn tail vss sg13_lv_nmos w=1u l=0.7u
+xin1b outn inp tail vss sg13_lv_nmos w=1u l=0.7u
 
 * TAIL, 8 UNITS
 xt1 tail vbn vss vss sg13_lv_nmos w=1u l=2u

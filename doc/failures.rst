@@ -138,9 +138,19 @@ Dark codes early over a full-scale conversion
       and the shift stayed at 2, since the top plates set it. The storage was
       kept at 40 fF.
 
-    A third attempt must cut the change of the gate current on the plates,
-    for example with a smaller input gate area or with the CMFB feed gates
-    moved off inp and inn (about a sixth of the difference).
+    * attempt 3, shorter input devices, since the gate current of a device
+      that is on is channel tunnelling and scales with its area (about 14 pA
+      a device of 1 um2 at ff and 85 C, against 0.6 pA with the gate 0.66 V
+      low). At 0.5 um the black pixel read 12 over 1024 counts against 11 in
+      its window at ff_hot (1 LSB, plate drift 0.42 mV), but A1 fell from 19.2
+      to 15.5 and G from 10.8 to 9.1, and the offset sigma rose to 0.674 mV
+      over 20 samples at ff_hot, over the 0.6 mV row. At 0.7 um the black
+      pixel read 12 against 11 (1 LSB, plate drift 0.54 mV), G was 9.98 and
+      the offset sigma 0.517 mV (signoff sim fullscale and offset at ff_hot on
+      the extracted core). The input devices are now 1 x 0.7 um.
+
+    The drift of the plates (0.54 mV, about 0.7 LSB) still misses the 0.3 LSB
+    design target, which stays in signoff/pending.
 
 Second stage's offset in the sum
     The offset row was set by the second stage (about 4 mV at in2) and the
@@ -188,3 +198,55 @@ Drawn core slower than its schematic, with a Miller load on the plates
     band-limit caps went from 40 to 30 fF, which keeps 55 degrees of CMFB
     margin on the schematic and gives 70 degrees on the extracted core. The
     latency at tt is 4.7 counts and the fixed delay count is 5.
+
+Offset window set from the schematic
+    On the extracted core the offset testbench's mismatch sample 2 at ff_hot
+    made no decision inside its fine ramp, so offset_sigma and ripple_shift
+    had no figure. The window (1/8 LSB a clock over 60 clocks) reached 3.1 mV
+    above the ideal trip, set when the schematic stored its count about two
+    clocks after the trip. The drawn core's latency was five counts and its
+    plate wiring unequal (below), so the samples sat from 1 to over 3 mV. With
+    the wiring balanced the 20 samples at ff_hot lie from 0.5 to 2.3 mV, and
+    the window of the offset and ripple testbenches now runs from 3 LSB below
+    to 4.4 LSB above the ideal trip.
+
+Unequal wiring on the top plates
+    In the first drawn core inp ran between vbc and vbn while inn had vb2 on
+    one side and an empty track on the other, so inp carried 18.8 fF of
+    wiring against 12.7 fF. A common step of the bottom plates then reached
+    the two plates unequally, and the dark trip moved by 0.59 mV for rampn
+    30 mV above or below the reset level (case_rampn). Putting vcmo on the
+    empty track balanced the capacitance but moved the offset by 5.3 mV at
+    tt, because azo's edge on the next track kicks vcmo while the switches
+    open, and inn follows it. vss now has a second track there, and another
+    beside outp, mirrored. inp and inn carry 18.4 and 18.2 fF, and case_rampn
+    gives the same trip (0.98 mV) for rampn 0 and 30 mV above and below the
+    reset level at tt.
+
+Start-up probe lost on the drawn core
+    On the extracted core the start-up deck's operating point failed at every
+    corner, with a singular matrix at xcol.xcore.xpre.tail. signoff renames a
+    probe into an extracted cell only where the deck itself instantiates the
+    cell, and the start-up deck reaches lc_core through the column, so the
+    meter's source hung on a new, floating node. The tail is now a port of
+    lc_preamp and a net of lc_core itself, labelled tail in the layout, and
+    every testbench probes xcore.tail. The start-up row settles in 1.12 us at
+    tt on the extracted core.
+
+Second-stage testbench stopped at a crossing
+    blk_back stopped with "timestep too small" at ff, 1.08 V and 85 C, at the
+    slow ramp's trip, on node vbn2. Its bias stand-in fed vbn2 from a bare
+    diode, where lc_bias puts an RC on the line. With the same rhigh and
+    100 fF as lc_bias, the testbench ran at ff and ss at 1.08 V and 85 C, but
+    its offset run at ff_hot then stopped at 30 ns on the latch supply. The
+    testbench now also runs with the current and charge tolerances of the
+    start-up testbench (abstol 1e-13, chgtol 1e-16), and runs at tt, ss_cold,
+    ff_hot and both crossings.
+
+Fixed delay count after the input devices were shortened
+    With 0.7 um input devices and the balanced wiring, the conv run at tt on
+    the extracted core read 972, 511 and 51 against ideal codes of 975, 515
+    and 55, one count sooner than before, and the delay count of 5 gave a
+    code error of 2 LSB at tt. The fixed delay count is now 4 and the delay
+    row's nominal 26.2 ns, both from runs at tt on the extracted core.
+

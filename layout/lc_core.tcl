@@ -270,11 +270,11 @@ row nmos 2 0.5 xpre/xk2 outn outn outp
 # INPUT QUAD
 # Common centroid along the column, with a dummy at each end tied off to vss.
 tap ptap
-row nmos 1 1 xpre/xdummy1 vss vss vss
-row nmos 1 1 xpre/xin1a outn inp tail
-row nmos 1 1 {xpre/xin2a xpre/xin2b} outp inn tail
-row nmos 1 1 xpre/xin1b outn inp tail
-row nmos 1 1 xpre/xdummy2 vss vss vss
+row nmos 1 0.7 xpre/xdummy1 vss vss vss
+row nmos 1 0.7 xpre/xin1a outn inp tail
+row nmos 1 0.7 {xpre/xin2a xpre/xin2b} outp inn tail
+row nmos 1 0.7 xpre/xin1b outn inp tail
+row nmos 1 0.7 xpre/xdummy2 vss vss vss
 
 # TAIL
 tap ptap

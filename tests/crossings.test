@@ -6,7 +6,7 @@ set script [file join $root benches post crossings.tcl]
 set work [makeDirectory crossings]
 
 # LOGS OF SIGNOFF SIM
-# Codes of the three levels (960.7, 500.3, 40.5 LSB, targets 970, 510 and 50 with the fixed delay count of 5).
+# Codes of the three levels (960.7, 500.3, 40.5 LSB, targets 971, 511 and 51 with the fixed delay count of 4).
 # The leakage list is inp, inn, in2p, in2n, o2p, o2n in the start state; the
 # trip state is 0.5 pA everywhere.
 set netlist "Not a sign-off. Schematic of sg13g2_buf_2, lc_sample, lc_core, lc_gain2, lc_latch and 2 more; runs in build/runs/x/spec"
@@ -79,27 +79,27 @@ proc table_row {note corner} {
 
 # KNOWN ANSWER
 test crossings-1 {codes against their targets, block figures and the source} -body {
-    lassign [record [log_text fs {970 509 49}]] code note
+    lassign [record [log_text fs {971 510 50}]] code note
     list $code [table_row $note "fs, 1.2 V, 27 C"]
-} -result {0 {{fs, 1.2 V, 27 C} {970 (970), 509 (510), 49 (50)} {converts, 1 LSB} 20.1 13.6 18.1 6.70 2.8 {13.6, 10.6, 0.5} {schematic: run1.log}}}
+} -result {0 {{fs, 1.2 V, 27 C} {971 (971), 510 (511), 50 (51)} {converts, 1 LSB} 20.1 13.6 18.1 6.70 2.8 {13.6, 10.6, 0.5} {schematic: run1.log}}}
 
 test crossings-2 {an --at run meets its block runs from another log} -body {
     set hot "ss_cold temp=85.0 vdd=1.08 vddd=1.08"
     set analog "ss_cold temp=85.0 vdd=1.08"
-    lassign [record [join [list "\$ signoff sim x conv blk_back" [conv_line $hot {970 510 50}] [back_line $hot] $netlist] \n] \
+    lassign [record [join [list "\$ signoff sim x conv blk_back" [conv_line $hot {971 511 51}] [back_line $hot] $netlist] \n] \
         [join [list "\$ signoff sim x blk_core blk_leak" [core_line $analog] [leak_line $analog] $netlist] \n]] code note
     set row [table_row $note "ss, 1.08 V, 85 C"]
     list $code [lindex $row 2] [lindex $row 3] [lindex $row end]
 } -result {0 {converts, 0 LSB} 20.1 {schematic: run1.log, run2.log}}
 
 test crossings-3 {a misconversion stays in as a miss with its codes} -body {
-    lassign [record [log_text sf {970 510 55}]] code note
+    lassign [record [log_text sf {971 511 56}]] code note
     list $code [lrange [table_row $note "sf, 1.2 V, 27 C"] 1 2]
-} -result {0 {{970 (970), 510 (510), 55 (50)} {miss, 5 LSB}}}
+} -result {0 {{971 (971), 511 (511), 56 (51)} {miss, 5 LSB}}}
 
 test crossings-4 {the worst level is found in either order} -body {
-    set first [lindex [table_row [lindex [record [log_text fs {969 513 54}]] 1] "fs, 1.2 V, 27 C"] 2]
-    set last [lindex [table_row [lindex [record [log_text fs {974 513 49}]] 1] "fs, 1.2 V, 27 C"] 2]
+    set first [lindex [table_row [lindex [record [log_text fs {970 514 55}]] 1] "fs, 1.2 V, 27 C"] 2]
+    set last [lindex [table_row [lindex [record [log_text fs {975 514 50}]] 1] "fs, 1.2 V, 27 C"] 2]
     list $first $last
 } -result {{miss, 4 LSB} {miss, 4 LSB}}
 
@@ -172,4 +172,19 @@ test crossings-16 {a name printed twice with two values fails} -body {
 } -result {1 1}
 
 removeDirectory crossings
+source $script
+
+test crossings-view-1 {lc_core absent from the schematic list: extracted} {
+    crossings::view "signoff sim x conv" "Schematic of sg13g2_buf_2, lc_sample, lc_gain2, lc_latch, lc_bias and 1 more"
+} extracted
+test crossings-view-2 {lc_core named in the list: schematic} {
+    crossings::view "signoff sim x conv" "Schematic of lc_sample, lc_core, lc_gain2"
+} schematic
+test crossings-view-3 {--schematic on the command: schematic} {
+    crossings::view "signoff sim x conv --schematic --corner fs" "Schematic of lc_sample, lc_gain2"
+} schematic
+test crossings-view-4 {an unread netlist line fails} -body {
+    crossings::view "signoff sim x conv" "Layout of everything"
+} -returnCodes error -match glob -result "unread netlist line*"
+
 cleanupTests

@@ -7,16 +7,25 @@
 * operating point and the ac run see the latch in precharge.
 .param ramp=0 step=0 shift=0 running=0 held=1 held_az=0
 
+* The latch's regeneration at ff_hot stopped the offset run on "timestep too small" at the
+* latch supply once vbn2 had its RC. Tighter current and charge tolerances let the step
+* control resolve the edge, as in the start-up testbench.
+.option abstol=1e-13 chgtol=1e-16
+
 * SUPPLIES
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * BIAS STAND-IN
-* vbn2 from a 2 uA diode unit. vb2 from the replica that lc_bias carries: a diode-connected
-* copy of one input device at 2/5 width over a diode-connected unit, fed 2 uA.
-Ibn vdda vbn2 2u
-XBN vbn2 vbn2 0 0 sg13_lv_nmos w=1u l=2u
+* vbn2 from a 2 uA diode unit through the RC that lc_bias puts on the line. Without it the
+* latch's kickback reached the bare diode node, and the slow ramp stopped on "timestep too
+* small" at its trip at ff, 1.08 V and 85 C. vb2 from the replica that lc_bias carries: a
+* diode-connected copy of one input device at 2/5 width over a diode-connected unit, fed 2 uA.
+Ibn vdda vbn2d 2u
+XBN vbn2d vbn2d 0 0 sg13_lv_nmos w=1u l=2u
+XRBN2 vbn2d vbn2 0 rhigh w=0.5u l=20u
+XCBN2 vbn2 0 cap_cmim w=8u l=8u
 Ib2 vdda vb2 2u
 XBR vb2 vb2 vbs 0 sg13_lv_nmos w=1.6u l=0.3u
 XBU vbs vbs 0 0 sg13_lv_nmos w=1u l=2u

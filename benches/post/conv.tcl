@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] runlog.tcl]
 namespace eval conv {
     # Fixed delay count, measured once at tt and used at every corner. The conv
     # run at tt on the extracted lc_core (signoff sim signoff/liftcolumn.toml conv
-    # --corner tt) read 971, 510 and 50 against ideal codes of 975, 515 and 55, a
-    # latency of 4.7 counts on average.
-    variable delay_count 5
+    # --corner tt) read 972, 511 and 51 against ideal codes of 975, 515 and 55, a
+    # latency of 3.7 counts on average.
+    variable delay_count 4
     variable tolerance 2
 }
 

@@ -195,6 +195,25 @@ proc crossings::table {header rows} {
     return $text
 }
 
+# The netlist of a log's runs. signoff lists the cells it took from their
+# schematics (the first five by name), and lc_core has a layout in the
+# configuration, so lc_core is extracted unless the list names it or the
+# command asked for schematics.
+proc crossings::view {command netlist} {
+    if {[regexp {(^|\s)--schematic(\s|$)} $command]} {
+        return schematic
+    }
+    if {![regexp {^Schematic of (.+)$} $netlist -> cells]} {
+        error "unread netlist line: $netlist"
+    }
+    regsub { and \d+ more$} $cells {} cells
+    set names [lmap cell [split $cells ,] {string trim $cell}]
+    if {"lc_core" in $names} {
+        return schematic
+    }
+    return extracted
+}
+
 # RECORD
 # Returns the note and the list of runs that stopped.
 proc crossings::record {config logs} {
@@ -207,7 +226,7 @@ proc crossings::record {config logs} {
     foreach log $logs {
         set parsed [read_log $log]
         set netlist [dict get $parsed netlist]
-        set view [expr {[string match "Schematic of *" $netlist] ? "schematic" : [string tolower [lindex $netlist 0]]}]
+        set view [view [dict get $parsed command] $netlist]
         lappend views $view
         foreach run [dict get $parsed runs] {
             lassign $run bench label figures fault
@@ -229,7 +248,11 @@ proc crossings::record {config logs} {
     set rows [lmap point $points {row $runs $point}]
 
     set header {Corner "Codes (target)" Conversion A1 G "tau1 (ns)" A2 "tau2 (ns)" "Leakage in, in2, o2 (pA)" Source}
-    set origin [expr {[lsort -unique $views] eq "schematic" ? "the schematic" : "the netlists that each run names"}]
+    set origin [switch -- [lsort -unique $views] {
+        schematic {string cat "the schematic"}
+        extracted {string cat "the extracted lc_core, with the other blocks from their schematics"}
+        default {string cat "the netlists that each run names"}
+    }]
     set stopped [expr {[llength $stops] ? "\nThese runs stopped before their end:\n\n[join [lmap stop $stops {string cat "- " $stop}] \n]\n" : ""}]
     set fields [list @ORIGIN@ $origin @TABLE@ [table $header $rows] @SOURCES@ [join $sources \n] @STOPS@ $stopped \
         @DELAY@ $conv::delay_count @TOLERANCE@ $conv::tolerance]
