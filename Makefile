@@ -2,7 +2,7 @@
 
 CONFIG := signoff/liftcolumn.toml
 
-.PHONY: all ci signoff test conv cases blocks crossings fullscale layout plot-layout pending clean
+.PHONY: all ci signoff test conv cases blocks crossings fullscale linearity layout plot-layout pending clean
 
 all: logic
 
@@ -64,6 +64,17 @@ fullscale: logic
 	echo '$$ $(FULLSCALE_SAMPLES)' > $(RUNS)/fullscale_samples.log
 	$(FULLSCALE_SAMPLES) --out $(RUNS)/fullscale_samples | tee -a $(RUNS)/fullscale_samples.log
 	tclsh benches/post/fullscale_record.tcl doc/fullscale.rst $(RUNS)/fullscale_levels.log $(RUNS)/fullscale_samples.log
+
+# Full-scale linearity of the model over all 1024 codes at tt and ff_hot, with the
+# parameters that the model testbench fits at each corner, and the model's full-scale
+# codes beside the transistors' record. The last step writes the linearity note.
+LINEARITY := signoff sim $(CONFIG) model -j 2 --corner tt,ff_hot
+
+linearity: logic
+	mkdir -p $(RUNS)
+	echo '$$ $(LINEARITY)' > $(RUNS)/linearity.log
+	$(LINEARITY) --out $(RUNS)/linearity | tee -a $(RUNS)/linearity.log
+	tclsh model/linearity.tcl doc/linearity.rst $(RUNS)/linearity.log doc/fullscale.rst
 
 # SIGN-OFF
 signoff: logic layout

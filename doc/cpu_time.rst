@@ -57,3 +57,14 @@ control section, where ngspice printed no analysis time in that run. A delay
 run simulates as long as a ripple run. They now end with
 ``rusage time``, and CI prints the time of every testbench after the sign-off
 run (benches/post/cputime.tcl).
+
+Logic flow
+----------
+
+The flow testbench (``tclsh flow/flow.tcl``) takes the sequencer and column
+register through the stock OpenROAD flow on sg13g2_stdcell with two threads,
+then times them at the slow and fast Liberty corners and runs KLayout's DRC on
+one thread. In ``signoff sim signoff/liftcolumn.toml flow`` it took 168 s of
+wall time and 219 s of CPU time, of which detailed routing took 86 s. It runs
+once per sign-off run, since no ngspice corner bears on it. It writes no
+run.log, so benches/post/cputime.tcl does not count it.

@@ -198,13 +198,15 @@ other stimuli. The findings and their covers:
        128 counts.
      - fatal for the dark codes
      - Output clamp across outp and outn in lc_preamp, which bounds the
-       excursion of in2p and in2n to about 0.3 V from vb2, and output storage
-       on the second stage (RV3), whose swing is bounded by its own loads.
+       excursion of in2p and in2n to about 0.3 V from vb2, output storage
+       on the second stage (RV3), whose swing is bounded by its own loads,
+       and input devices of 1 x 0.7 um, whose channel tunnels less into the
+       plates while the inp side is off.
      - Row full_scale (fullscale testbench, a black pixel over 1024 counts
        against its 128-count window, every corner). make fullscale: black,
        5 mV above reset and 40.5 LSB at tt and ff_hot, and eight mismatch
        samples at ff_hot, recorded in doc/fullscale.rst. blk_leak at the
-       excursions of a dark conversion. The top-plate drift of about 1 LSB
+       excursions of a dark conversion. The top-plate drift of about 0.7 LSB
        stays open (pending key full_scale_drift).
    * - RV2
      - The ripple testbench applies the ripple centred on vdd from before
@@ -249,11 +251,12 @@ other stimuli. The findings and their covers:
      - The fixed delay count and the delay nominal came from an earlier
        preamplifier.
      - minor
-     - Both measured again at tt on the column with the extracted lc_core.
-       conv read 971, 510 and 50 against 975, 515 and 55, a latency of 4.7
-       counts, so the count is now 5 (benches/post/conv.tcl). delay_nominal
-       read 31.7 ns (benches/post/delay_nominal.txt), up from 18.8 ns on the
-       schematic because the drawn outputs carry about 60 fF of wiring each.
+     - Both measured again at tt on the column with the extracted lc_core
+       as drawn now. conv read 972, 511 and 51 against 975, 515 and 55, a
+       latency of 3.7 counts, so the count is 4 (benches/post/conv.tcl).
+       delay_nominal read 26.2 ns (benches/post/delay_nominal.txt), up from
+       18.8 ns on the schematic because the drawn outputs carry about 65 fF
+       of wiring each.
      - code_error_tt, delay_spread, with the run cited beside each constant.
    * - RV8
      - CI took 26 minutes before the drawn core and the new rows.
@@ -301,3 +304,28 @@ Review of the plan for the drawn core
      - ss and ff crossings with --at on the existing corners, fs and sf in
        benches/crossings.toml outside signoff/.
      - make crossings. CI's corners unchanged.
+
+Review of the plan for the model
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR5
+     - The second stage's cross pair runs on one 2 uA tail unit, so at any
+       size its gm stays under the 31 uS of its loads and pair. A planted
+       cross pair sized past its loads only raises A2, the model fitted from
+       the same faulty cell follows it, and model_agreement still passes.
+     - serious
+     - The planted fault also feeds the cross pair from three tail units,
+       which gives the stage hysteresis that a first-order model does not
+       have, and the model testbench prints code_diff_lsb whatever values
+       the fit gives.
+     - fault_gain2_cross, which must fail model_agreement.
+

@@ -250,3 +250,14 @@ Fixed delay count after the input devices were shortened
     code error of 2 LSB at tt. The fixed delay count is now 4 and the delay
     row's nominal 26.2 ns, both from runs at tt on the extracted core.
 
+
+A hysteretic second stage left no offset to fit
+    With the planted second-stage fault, blk_back's offset ramp (+-10 mV at
+    in2) made no decision, so no offset was measured, and a fit that needs it
+    would have stopped the model testbench, which does not count as catching
+    the fault. The fit now marks the offset as missing, the model runs
+    without one, and code_diff_lsb is printed as found, with both sets of
+    codes beside it (972, 512 and 52 from the model against 972, 509 and 49
+    from the faulty column at tt, 3 LSB). A hysteresis small enough to fall
+    inside the ramp would be fitted as the offset of the upward trip and
+    copied by the model.

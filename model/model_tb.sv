@@ -1,0 +1,86 @@
+// Converts each line of a stimulus file (level, window start, window length) on the model.
+
+`timescale 1ns / 1ps
+
+module model_tb;
+
+  parameter real G         = 14.0;
+  parameter real TAU1_NS   = 18.0;
+  parameter real SHIFT_MV  = 0.0;
+  parameter real A2        = 5.0;
+  parameter real TAU2_NS   = 2.0;
+  parameter real OFFSET_MV = 0.0;
+
+  localparam real TCLK_NS = 10.0;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic [9:0]  win_start = '0;
+  logic [10:0] win_len = 11'd1024;
+  real         level_lsb = 0.0;
+  logic        cmp, rs, ss, rr, sr, azp, azn, azo, tx, conv, valid;
+  logic [9:0]  cnt, code;
+
+  lc_column #(
+      .G         (G),
+      .TAU1_NS   (TAU1_NS),
+      .SHIFT_MV  (SHIFT_MV),
+      .A2        (A2),
+      .TAU2_NS   (TAU2_NS),
+      .OFFSET_MV (OFFSET_MV)
+  ) column (.*);
+
+  always #(TCLK_NS / 2.0) clk = ~clk;
+
+  // CONVERSIONS
+  // Inputs change on falling edges, as the ngspice testbenches change them between rising
+  // edges. Each conversion ends 3 clocks after conv falls, where conv.sp reads its code.
+  string  path;
+  integer file, fields, index;
+  real    level;
+  integer first, length;
+
+  initial begin
+    if (!$value$plusargs("stimuli=%s", path)) begin
+      $display("error: no +stimuli=FILE");
+      $finish;
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("error: cannot read %s", path);
+      $finish;
+    end
+    $display("parameters G=%g TAU1_NS=%g SHIFT_MV=%g A2=%g TAU2_NS=%g OFFSET_MV=%g",
+             G, TAU1_NS, SHIFT_MV, A2, TAU2_NS, OFFSET_MV);
+
+    repeat (5) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+
+    index = 0;
+    while (!$feof(file)) begin
+      fields = $fscanf(file, " %f %d %d ", level, first, length);
+      if (fields != 3) begin
+        $display("error: stimulus line %0d is not a level, a start and a length", index + 1);
+        $finish;
+      end
+      index = index + 1;
+      level_lsb = level;
+      win_start = first[9:0];
+      win_len   = length[10:0];
+      @(negedge clk) start = 1'b1;
+      @(negedge clk) start = 1'b0;
+      @(negedge conv);
+      repeat (2) @(negedge clk);
+      $display("conversion %0d level %.4f start %0d length %0d code %0d valid %0d",
+               index, level, first, length, code, valid);
+      @(posedge rs);
+      @(negedge clk);
+    end
+    $fclose(file);
+    $display("done %0d", index);
+    $finish;
+  end
+
+endmodule
