@@ -261,3 +261,15 @@ A hysteretic second stage left no offset to fit
     from the faulty column at tt, 3 LSB). A hysteresis small enough to fall
     inside the ramp would be fitted as the offset of the upward trip and
     copied by the model.
+
+No full-scale drift in the model
+    The model holds no charge that can leak, so a level reads the same over a
+    full 1024-count conversion as in its window (make linearity). The
+    full-scale note records the transistors 1 count early for the black pixel
+    and the 40.5 LSB level and 2 counts early for the pixel 5 mV above reset
+    at ff_hot on the extracted core, from the top plates' drift through the
+    input pair's gate current (0.54 mV). At tt both agree with no shift. A
+    drift term would need a 1024-count transistor run at every corner to fit,
+    while the windowed codes that the model is held to see under 0.1 LSB of
+    it. The drift stays with the full_scale row on the transistors, and the
+    model's full-scale codes stand for a column without drift.
