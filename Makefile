@@ -2,7 +2,7 @@
 
 CONFIG := signoff/liftcolumn.toml
 
-.PHONY: all ci signoff test conv cases blocks crossings fullscale linearity layout plot-layout pending clean
+.PHONY: all ci signoff test conv cases blocks crossings fullscale linearity datasheet layout plot-layout pending clean
 
 all: logic
 
@@ -75,6 +75,27 @@ linearity: logic
 	echo '$$ $(LINEARITY)' > $(RUNS)/linearity.log
 	$(LINEARITY) --out $(RUNS)/linearity | tee -a $(RUNS)/linearity.log
 	tclsh model/linearity.tcl doc/linearity.rst $(RUNS)/linearity.log doc/fullscale.rst
+
+# DATASHEET
+# Rows table and plots from the last sign-off runs in build/signoff, a schematic run of
+# the CMFB loop, and a black pixel at ff_hot whose deck is run again by ngspice with an
+# ASCII raw file for the stored nodes, with the kit's own start-up file for its models.
+# PLOT_PYTHON must import matplotlib and numpy.
+PLOT_PYTHON ?= python3
+DATASHEET_RUN := build/signoff/liftcolumn
+NODES := $(RUNS)/fullscale_nodes/spec/fullscale/ff_hot
+
+datasheet:
+	tclsh doc/plots/rows.tcl doc/datasheet_rows.rst $(CONFIG) $(DATASHEET_RUN) signoff/lc_core.toml build/signoff/lc_core
+	signoff sim $(CONFIG) cmfb --corner tt --schematic --out $(RUNS)/cmfb_schematic
+	signoff sim $(CONFIG) fullscale --corner ff_hot --out $(RUNS)/fullscale_nodes
+	cd $(NODES) && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
+		SPICE_ASCIIRAWFILE=1 ngspice -b -r nodes.raw run.sp > nodes.log 2>&1
+	$(PLOT_PYTHON) doc/plots/plots.py conv doc/datasheet_conv.png $(DATASHEET_RUN)
+	$(PLOT_PYTHON) doc/plots/plots.py offset doc/datasheet_offset.png $(DATASHEET_RUN)
+	$(PLOT_PYTHON) doc/plots/plots.py cmfb doc/datasheet_cmfb.png build/signoff/lc_core $(RUNS)/cmfb_schematic
+	$(PLOT_PYTHON) doc/plots/plots.py noise doc/datasheet_noise.png $(DATASHEET_RUN)
+	$(PLOT_PYTHON) doc/plots/plots.py fullscale doc/datasheet_fullscale.png $(RUNS)/fullscale_nodes
 
 # SIGN-OFF
 signoff: logic layout

@@ -58,6 +58,63 @@ run simulates as long as a ripple run. They now end with
 ``rusage time``, and CI prints the time of every testbench after the sign-off
 run (benches/post/cputime.tcl).
 
+Sign-off run with the drawn core
+--------------------------------
+
+A clean clone of the column with the extracted lc_core, the model, the logic
+testbench and the flow took 36.1 minutes of wall time for the whole .ci/run
+(223 minutes of user CPU) on 8 cores, both configurations at SIGNOFF PASS.
+Other simulations shared the machine for most of that run (about four cores
+of full-scale, model and datasheet runs outside CI), so its wall time is an
+upper bound. liftcolumn's rows took 1917 s of wall time and its two planted
+faults 212 s. CI printed this ngspice analysis time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU time (s)
+     - Longest run (s)
+   * - conv
+     - 3
+     - 759
+     - 262
+   * - offset
+     - 60
+     - 3155
+     - 60
+   * - ripple
+     - 24
+     - 3486
+     - 163
+   * - delay
+     - 24
+     - 2696
+     - 121
+   * - fullscale
+     - 3
+     - 1583
+     - 541
+   * - model
+     - 3
+     - 659
+     - 228
+   * - startup
+     - 3
+     - 381
+     - 135
+   * - noise, cmfb
+     - 7
+     - 4
+     - 1
+
+The total is 12,723 s. The full-scale runs of 1024 counts are the longest
+single runs (541 s at one corner), so they set the end of the run once the
+sampled testbenches have shared out the cores. The model testbench's time
+counts its block testbenches and its whole-column run, each in 48-count
+windows.
+
 Logic flow
 ----------
 

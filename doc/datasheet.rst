@@ -1,0 +1,392 @@
+liftcolumn datasheet
+====================
+
+liftcolumn is one column of a column-parallel single-slope ADC for a 10-bit
+CMOS image sensor on IHP SG13G2. Every device is sg13_lv at 1.2 V. The pixel's
+reset and signal levels are sampled on two 300 fF cap_cmim capacitors (Cr and
+Cs) against a differential ramp, so that supply and ground bounce from the
+counter reach the comparator as common mode. A fully differential preamplifier
+with common-mode feedback (CMFB) follows, with its offset stored on two 100 fF
+auto-zero capacitors (Caz) at its output. A second gain stage that stores its
+own offset at its outputs and a StrongARM latch make the decision. A
+SystemVerilog sequencer (lc_seq) runs the phases and the down counter, and a
+column register (lc_reg) keeps the count of the first decision.
+
+The preamplifier with its CMFB and the auto-zero switches and capacitors form
+lc_core, which is drawn in Magic at the 10 um column pitch. Every figure of the
+column below simulates the extracted lc_core with the other blocks as
+schematics, unless it says otherwise.
+
+.. figure:: lc_core.png
+
+   Drawn lc_core, turned by 90 degrees so that the column lies across the
+   page. Made by ``make plot-layout`` from the layout script's GDS
+   (build/layout/lc_core.gds).
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Resolution
+     - 10 bits, 1024 ramp steps
+   * - Full scale
+     - 0.8 V differential (rampp less rampn)
+   * - LSB
+     - 0.78125 mV
+   * - Clock
+     - 100 MHz, one ramp step a rising edge
+   * - Full conversion
+     - 1094 clocks from the start edge to the next start (10.94 us)
+   * - Sampling capacitors Cs, Cr
+     - 300 fF each
+   * - Auto-zero capacitors Caz
+     - 100 fF a side
+   * - lc_core width
+     - at most 10 um, see ``core_width`` in the rows table
+
+Pins and supplies
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - col
+     - in
+     - pixel column line, reset level then signal level
+   * - rampp
+     - in
+     - ramp on Cs, steps up one LSB each rising clock edge
+   * - rampn
+     - in
+     - ramp on Cr, static at the pixel's reset level
+   * - vcm
+     - in
+     - top-plate reference, 0.8 V
+   * - ibias
+     - in
+     - bias current, 2 uA sunk by the column
+   * - clk
+     - in
+     - 100 MHz counter clock, buffered inside
+   * - rs, ss, rr, sr
+     - in
+     - sampling and ramp switches from lc_seq, high closes
+   * - azp, azn, azo
+     - in
+     - auto-zero switches from lc_seq, high closes
+   * - cmp
+     - out
+     - decision, high once the ramp passes the pixel
+   * - vdd
+     - supply
+     - analog blocks and latch, 1.2 V
+   * - vddd
+     - supply
+     - kit buffers on the control lines, the clock and cmp, 1.2 V
+   * - vss
+     - supply
+     - ground
+
+Every control line and the clock enter through an sg13g2_buf_2 on vddd. vcm and
+ibias are shared by all columns and must be driven through their line
+impedance, with vcm ramped no faster than vdd at power-up.
+
+The logic is delivered as RTL and runs once per column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Block
+     - Direction
+     - Description
+   * - clk, rst_n
+     - lc_seq, lc_reg
+     - in
+     - clock, asynchronous reset (low)
+   * - start
+     - lc_seq
+     - in
+     - starts a conversion at the next rising edge
+   * - win_start[9:0]
+     - lc_seq
+     - in
+     - first ramp step of the window, 0 for full scale
+   * - win_len[10:0]
+     - lc_seq
+     - in
+     - counts in the window, 1024 for full scale
+   * - rs, ss, rr, sr, azp, azn, azo
+     - lc_seq
+     - out
+     - switch controls to the column
+   * - tx
+     - lc_seq
+     - out
+     - pixel transfer
+   * - conv
+     - lc_seq
+     - out
+     - high while the counter runs and for 4 clocks after
+   * - cnt[9:0]
+     - lc_seq
+     - out
+     - down count, which the ramp generator follows
+   * - cmp
+     - lc_reg
+     - in
+     - decision from the column
+   * - code[9:0], valid
+     - lc_reg
+     - out
+     - stored count and its flag
+
+Operating conditions
+--------------------
+
+The column is specified from 1.08 to 1.32 V and from 0 to 85 C. Every row is
+judged at the three corners below, and vddd follows vdd at each of them.
+Mismatch uses the kit's models with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd, vddd
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+The crossings of these ranges (ss and ff at 1.08 V and 85 C, fs and sf at
+1.2 V and 27 C) are run outside the sign-off and recorded in the note
+"Crossings of the ranges".
+
+Conversion
+----------
+
+The code of a pixel level L, in LSB below its reset level, is ideally
+1023 - ceil(1008 - L). rampp starts 1008 LSB below rampn, so the last 16 steps
+lie above the reset level. A black pixel then reads about 15 less the column's
+latency, and a pixel up to 15 LSB above its reset level still converts. The
+column's latency is taken off as one fixed delay count of 4, measured at tt on
+the extracted core and used at every corner.
+
+Clocks below count rising edges from the edge that sees start high. A window of
+win_len counts starting win_start steps up the ramp is converted the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Signals
+     - Event
+   * - reset, idle
+     - rs, ss, azp, azn, azo closed, rr and sr open
+     - asynchronous with rst_n, the input pair's gates sit at vcm
+   * - start edge
+     - cnt = 1023 - win_start
+     - window latched, the ramp generator sits at its start level
+   * - 0 to 27
+     - auto-zero state
+     - reset level on col, offsets stored on Caz and on the second stage's outputs
+   * - 28
+     - azo opens
+     - stored offsets held
+   * - 29
+     - azn opens
+     - reset level sampled on Cr
+   * - 30
+     - rs opens
+     - Cr's bottom plate holds the reset level
+   * - 32 to 40
+     - tx high
+     - pixel transfer, col settles to the signal level
+   * - 59
+     - azp opens
+     - signal level sampled on Cs
+   * - 60
+     - ss opens
+     -
+   * - 61
+     - rr and sr close
+     - both ramps reach the bottom plates
+   * - 64
+     - conv rises
+     - cnt counts down one a rising edge, never below 0
+   * - 64 + win_len
+     - cnt holds
+     -
+   * - 68 + win_len
+     - conv falls
+     - lc_reg stores 0 with valid if no decision came
+   * - 69 + win_len
+     - rr and sr open
+     -
+   * - 70 + win_len
+     - rs, ss, azp, azn, azo close
+     - ready for the next start
+
+lc_reg clears when conv rises and stores cnt at the first rising edge inside
+conv that sees cmp high. Later toggles of cmp are ignored. The latch evaluates
+on the falling clock edge, so cmp has half a clock to settle before the count
+is stored.
+
+Results
+-------
+
+The table below is generated from the sign-off runs of the column
+(signoff/liftcolumn.toml) and of the drawn core alone (signoff/lc_core.toml).
+Each figure is the worst at its corner over samples and conditions, and its
+source says whether it was simulated with the extracted core or the schematic.
+A row that has no figure in the run reads "not run". Rows marked stretch gate
+nothing, and rows marked own are the project's own, beyond the specification.
+
+.. include:: datasheet_rows.rst
+
+Notes on the rows:
+
+* The results are from CI's sign-off run of commit 9a3a01e (``.ci/run`` on a
+  clean clone, which calls ``signoff run signoff/lc_core.toml`` and ``signoff
+  run signoff/liftcolumn.toml``), both at SIGNOFF PASS. Later commits changed
+  documents, the datasheet's scripts with their test, the Makefile's
+  datasheet target and the pending list. The column's rows simulate the
+  extracted lc_core with the other blocks from their schematics.
+* ``model_agreement`` is the worst difference between the real-number model,
+  fitted at the corner from the block testbenches, and the transistors on the
+  same three levels. The model itself is described in the note "Linearity of
+  the model".
+* The specification holds power at typical only. The same sign-off run's conv
+  testbench prints 67.1 uW at ss_cold and 95.9 uW at ff_hot.
+* ``cmfb_pm`` on the schematic, from ``signoff sim signoff/liftcolumn.toml cmfb
+  --corner tt,ss_cold,ff_hot --schematic``, is 56.6, 59.1 and 55.3 degrees.
+  The drawn core's outputs carry about 65 fF of wiring each, which lowers the
+  loop's dominant pole and gives it more margin.
+* The noise row is an estimate, described below.
+
+.. figure:: datasheet_conv.png
+
+   Codes of the conv testbench's three pixel levels (960.7, 500.3 and 40.5 LSB,
+   each in a 128-count window) at every corner, against the ideal code less the
+   fixed delay count. The lower panel is the code error, with the 1 LSB limit at
+   tt dotted and the 2 LSB limit at every corner dashed, its points spread apart
+   by corner. Extracted lc_core. Made by ``python3 doc/plots/plots.py conv
+   doc/datasheet_conv.png build/signoff/liftcolumn`` from the column's run
+   named at the head of the rows table, which the plot prints at its foot.
+
+.. figure:: datasheet_offset.png
+
+   Residual input offset after auto-zero of the offset testbench's mismatch
+   samples at ff_hot, the trip on a 1/8 LSB a clock ramp less the ideal trip,
+   with the mean and one sigma either side. The mean includes the column's
+   latency on that ramp. Extracted lc_core with mismatch. Made by ``python3
+   doc/plots/plots.py offset doc/datasheet_offset.png
+   build/signoff/liftcolumn`` from the column's run named at the head of the
+   rows table.
+
+.. figure:: datasheet_cmfb.png
+
+   Common-mode loop gain T of the preamplifier at tt, in the conversion state
+   (auto-zero open) and the auto-zero state, each loaded by the second stage.
+   Solid lines are the extracted lc_core, dashed lines its schematic, and the
+   legend gives each margin. Made by ``python3 doc/plots/plots.py cmfb
+   doc/datasheet_cmfb.png build/signoff/lc_core build/runs/cmfb_schematic``,
+   from the sign-off run of lc_core and a ``signoff sim signoff/liftcolumn.toml
+   cmfb --corner tt --schematic`` run, both printed at the plot's foot.
+
+.. figure:: datasheet_fullscale.png
+
+   Stored nodes of a black pixel at ff_hot, converted first in its 128-count
+   window and then over all 1024 counts: the top plates (inp less inn), the
+   charge on Caz and on the second stage's output storage, each a differential
+   voltage, and the code. Extracted lc_core. Made by ``make datasheet``, which
+   runs ``signoff sim signoff/liftcolumn.toml fullscale --corner ff_hot``, runs
+   its deck again with an ASCII raw file, and plots it with ``python3
+   doc/plots/plots.py fullscale``.
+
+.. figure:: datasheet_noise.png
+
+   Terms of the noise estimate at each corner and temperature of the noise
+   testbench, with the 350 uV limit dashed. The row holds tt and ss_cold, each
+   at 27 and 85 C, and ff_hot is shown for reference. Extracted lc_core. Made by
+   ``python3 doc/plots/plots.py noise doc/datasheet_noise.png
+   build/signoff/liftcolumn`` from the
+   column's run named at the head of the rows table.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient, so the comparator's noise is an estimate from .noise plus the
+sampled kT/C terms. The noise testbench runs .noise with Cs and Cr ahead of
+lc_core and lc_gain2 and refers the output noise at o2p less o2n to the
+sampled difference. The total is the root sum of three terms:
+
+* the circuit's noise, counted twice, because auto-zero stores one sample of
+  it and the trip sees another;
+* kT/C of Cs and Cr, each kT times the top-plate node's capacitance over Cs
+  squared;
+* kT/C of Caz with the second stage's input, divided by the gain ahead of it.
+
+The capacitances are read from the netlist by AC injection, so the extracted
+core's wiring is counted. The pixel's own noise is excluded. In the sign-off
+run the estimate is 259.1 uV at tt and 258.5 uV at ss_cold (each the worse of
+27 and 85 C), of which the sampled kT/C of Cs and Cr is the largest term.
+
+What is not met
+---------------
+
+Every row of the specification is met in the sign-off run. The open items in
+signoff/pending are the stretch row and design targets of the plan that have
+no row of their own:
+
+* ``offset_sigma_stretch``: 0.517 mV at ff_hot over 20 samples against the
+  0.4 mV stretch limit. The latch and the second stage over a G of about 10
+  set it. One recorded attempt, output storage on the second stage, did not
+  lower it.
+* The stored-node drift over a full conversion: the top plates drift 0.54 mV
+  apart (about 0.7 LSB) over a dark conversion at ff_hot against the design
+  target of 0.3 LSB, because the input pair's channel tunnels into the plates
+  only while on, and the signal side sits 0.66 V low and off for
+  microseconds. The black pixel then reads 1 count early over 1024 counts at
+  ff_hot, which meets the project's own full_scale row (at most 1 LSB), and
+  the pixel 5 mV above reset reads 2 counts early in the full-scale record.
+  Three attempts are recorded in the failure notes.
+* The plan's gain ahead of the second stage (G of 20, about 10 to 11 here),
+  the preamplifier's time constant (6 to 10 ns planned, about 27 ns here) and
+  the second stage's gain through its storage (4.73 at ff_hot against 5).
+
+Records outside the sign-off
+----------------------------
+
+Runs too long for CI are recorded in their own notes, each generated by a make
+target:
+
+* "Full-scale conversions" (``make fullscale``): black, 5 mV above reset and
+  40.5 LSB over all 1024 counts at tt and ff_hot, and eight mismatch samples at
+  ff_hot.
+* "Crossings of the ranges" (``make crossings``): conv and the shortest block
+  testbenches at ss and ff at 1.08 V and 85 C and at fs and sf.
+* "Linearity of the model" (``make linearity``): full-scale linearity over
+  1024 codes on the real-number model.

@@ -32,34 +32,40 @@ counter, and a column register keeps the count of the first decision.
 The ramp on the reset capacitor (rampn) is static at the pixel's reset level.
 rampp starts 1008 LSB below it and rises one LSB (0.78125 mV) on each rising
 clock edge while cnt counts down from 1023, so a brighter pixel gives a larger
-code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 10
-(15 less the column's latency of 5 counts) and never runs past the end of the ramp.
+code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 11
+(15 less the column's latency of 4 counts) and never runs past the end of the ramp.
 
 ## Results
 
 lc_core is drawn (layout/lc_core.tcl, doc/lc_core.png) and every row of
 signoff/liftcolumn.toml simulates its extracted netlist with the other blocks
-as schematics. The figures below come from single runs while designing, each
-named beside it. CI's whole sign-off run prints every row at every corner, and
-its table lands in build/signoff/liftcolumn/spec/table.md.
+as schematics. The clean-clone CI run of this design (`.ci/run`) ended with
+SIGNOFF PASS for both configurations and 298 own tests passed. doc/datasheet.rst
+holds every row at every corner, generated from that run by `make datasheet`.
+Its main figures:
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lc_core width, DRC errors (cell, three-column array), LVS | `signoff run signoff/lc_core.toml`, extracted | 9.3 um, 0 and 0, match | | |
-| CMFB phase margin, both states | `signoff run signoff/lc_core.toml`, extracted | 69.8 deg | 70.8 deg | 69.9 deg |
-| CMFB phase margin, both states | `signoff sim ... cmfb --schematic`, schematic | 56.5 deg | 59.1 deg | 55.3 deg |
-| conv codes (ideal 975, 515, 55; delay count 5) | `signoff sim ... conv`, extracted | 971, 510, 50 | 972, 511, 51 | 970, 509, 49 |
-| typical nominal delay | `signoff sim ... delay_nominal --corner tt`, extracted | 31.7 ns | | |
-| black pixel, window and full 1024-count codes | make fullscale, extracted | 10, 10 | | 9, 11 |
-| offset sigma, 20 samples | `signoff sim ... offset --corner ff_hot`, schematic before the drawn core | | | 0.467 mV |
+| lc_core width, DRC errors (cell, three-column array), LVS | `signoff run signoff/lc_core.toml`, drawn layout | 9.3 um, 0 and 0, match | | |
+| CMFB phase margin, both states | `signoff run signoff/lc_core.toml`, extracted | 69.9 deg | 70.9 deg | 70.0 deg |
+| code error after the fixed delay count of 4 | `signoff run signoff/liftcolumn.toml`, extracted | 1 LSB | 1 LSB | 0 LSB |
+| offset sigma, 20 samples | same run, extracted | 0.303 mV | 0.258 mV | 0.517 mV |
+| ripple code shift, worst of 8 samples | same run, extracted | 0.625 LSB | 0.375 LSB | 0.625 LSB |
+| noise estimate, worse of 27 and 85 C | same run, extracted | 259 uV | 259 uV | |
+| start-up settling | same run, extracted | 1.12 us | 1.17 us | 1.14 us |
+| power | same run, extracted | 80.4 uW | | |
+| model against transistors | same run, model and extracted | 0 LSB | 0 LSB | 0 LSB |
+| black pixel over 1024 counts against its window | same run, extracted | 0 LSB | 0 LSB | 1 LSB |
+| logic testbench failures, unknowns after reset | same run, Icarus | 0, 0 | | |
+| flow violations, setup and hold slack (5% derate) | same run, OpenROAD | 0, 1.16 ns, 0.11 ns | | |
 
-The black pixel over a full conversion at ff_hot misses the project's own
-full_scale row by 1 LSB, and the offset misses the 0.4 mV stretch row. Both
-stay open in signoff/pending with their causes, and doc/failures.rst records
-the attempts. doc/fullscale.rst and doc/crossings.rst hold the runs outside
-CI. The noise figure is an estimate from .noise, counted twice for auto-zero,
-plus the sampled kT/C of Cs, Cr and Caz, because ngspice has no periodic
-noise analysis.
+The offset misses the 0.4 mV stretch row at ff_hot, and the top plates still
+drift 0.54 mV apart over a dark conversion at ff_hot against the design target
+of 0.3 LSB. Both stay open in signoff/pending with their causes, and
+doc/failures.rst records the attempts. doc/fullscale.rst, doc/crossings.rst
+and doc/linearity.rst hold the runs outside CI. The noise figure is an
+estimate from .noise, counted twice for auto-zero, plus the sampled kT/C of Cs,
+Cr and Caz, because ngspice has no periodic noise analysis.
 
 ## Tools
 
@@ -68,9 +74,12 @@ noise analysis.
   signoff/lc_core.toml (the drawn core) and signoff/liftcolumn.toml (the
   column) are its two configurations. Every open item is in signoff/pending.
 - ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, Verilator (through
-  ngspice's vlnggen and d_cosim), Magic, netgen and KLayout (with its Python
-  module under $PYTHON_EXE for the layout plot), tclsh 8.6 with tcllib, GNU
-  make.
+  ngspice's vlnggen and d_cosim), Icarus Verilog (the model and the logic
+  testbenches), OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys
+  (the logic's flow), Magic, netgen and KLayout (with its Python module under
+  $PYTHON_EXE for the layout plot), tclsh 8.6 with tcllib, GNU make.
+- For `make datasheet` only, a Python 3 with matplotlib and numpy, named by
+  PLOT_PYTHON.
 
 ## Use
 
@@ -86,7 +95,9 @@ in a line `N passed, N failed`. Longer runs stay outside CI and write their
 records into doc/: `make fullscale` (full 1024-count conversions,
 doc/fullscale.rst), `make crossings` (the crossings of the ranges,
 doc/crossings.rst), `make cases` and `make blocks` (review cases and block
-testbenches, logs in build/runs/), and `make plot-layout` (doc/lc_core.png).
+testbenches, logs in build/runs/), `make linearity` (the model over all 1024
+codes, doc/linearity.rst), `make datasheet` (the datasheet's rows table and
+plots from the last sign-off run) and `make plot-layout` (doc/lc_core.png).
 
 ## Column ports
 
@@ -121,7 +132,9 @@ testbenches, logs in build/runs/), and `make plot-layout` (doc/lc_core.png).
 | cells | one SPICE subcircuit a block, and the column |
 | layout | Magic Tcl script of lc_core, its array's netlist, the plot script |
 | rtl | lc_seq, lc_reg and the cosimulation wrapper |
-| benches | testbenches of the rows, block testbenches, their Tcl post-processing |
+| model | real-number model of the column, its fitting testbench and the linearity record's generator |
+| flow | OpenROAD flow of lc_seq and lc_reg on sg13g2_stdcell |
+| benches | testbenches of the rows, block testbenches, the logic testbenches, their Tcl post-processing |
 | signoff | the two configurations, the locked limits and the open items |
 | tests | tests of the post-processing, cases, planted faults |
-| doc | design review table, failure notes, CPU time, full-scale and crossings records, layout plot |
+| doc | datasheet with its plots and their scripts, design review table, failure notes, CPU time, full-scale, crossings and linearity records, layout plot |
