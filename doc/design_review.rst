@@ -222,8 +222,7 @@ other stimuli. The findings and their covers:
        with a thin margin for the drawn core.
      - serious
      - Cascaded output storage: lc_gain2 stores its own offset on 40 fF at its
-       outputs while azo is closed. The latch's input pair is 4 x 0.4 um, so
-       its offset over G A2 no longer dominates the sum.
+       outputs while azo is closed.
      - offset_sigma and offset_sigma_stretch. Attempts in doc/failures.rst.
    * - RV4
      - The CMFB loop is shown only in the conversion state, while its load

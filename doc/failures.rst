@@ -166,20 +166,7 @@ Second stage's offset in the sum
       mean of 0.99 mV and one sample at 2.34 mV.
 
     The second stage's offset was therefore not the term that sets the sigma.
-    With the drawn core and 0.7 um input devices the sigma was 0.517 mV at
-    ff_hot (A2 4.73, G 10.0). Two further attempts went at the latch, whose
-    12 mV over G A2 of about 47 was the largest term left (20 samples at
-    ff_hot on the extracted core, signoff sim offset):
-
-    * attempt 2, latch input pair 3 x 0.3 um instead of 1.5 x 0.15 um:
-      0.402 mV, which puts the latch's share at about 0.38 mV before and the
-      rest at about 0.35 mV;
-    * attempt 3, latch input pair 4 x 0.4 um: 0.362 mV at ff_hot, 0.227 mV at
-      tt and 0.172 mV at ss_cold, with the codes of the conv testbench
-      unchanged at tt and ss_cold, A2 through the storage down to 4.26 at
-      ff_hot (the pair loads the 40 fF storage), and decisions in 0.67 and
-      0.80 ns at ss_cold (blk_back). The latch keeps this pair, and the
-      delay row's nominal is 26.5 ns at tt with it.
+    The stretch row stays open after this one recorded attempt.
 
 Latch stuck at its balance point during auto-zero
     With the second stage's outputs stored, both latch inputs sit on vb3
