@@ -363,8 +363,10 @@ no row of their own:
 
 * ``offset_sigma_stretch``: 0.517 mV at ff_hot over 20 samples against the
   0.4 mV stretch limit. The latch and the second stage over a G of about 10
-  set it. One recorded attempt, output storage on the second stage, did not
-  lower it.
+  set it. Three attempts are recorded in the failure notes. A latch input
+  pair of 4 x 0.4 um met it (0.362 mV), but a ripple run at ss_cold then
+  stopped at the latch's balance point in the sign-off run, so the pair
+  stayed 1.5 x 0.15 um.
 * The stored-node drift over a full conversion: the top plates drift 0.54 mV
   apart (about 0.7 LSB) over a dark conversion at ff_hot against the design
   target of 0.3 LSB, because the input pair's channel tunnels into the plates

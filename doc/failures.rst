@@ -166,7 +166,25 @@ Second stage's offset in the sum
       mean of 0.99 mV and one sample at 2.34 mV.
 
     The second stage's offset was therefore not the term that sets the sigma.
-    The stretch row stays open after this one recorded attempt.
+    With the drawn core and 0.7 um input devices the sigma was 0.517 mV at
+    ff_hot (A2 4.73, G 10.0). Two further attempts went at the latch, whose
+    12 mV over G A2 of about 47 was the largest term left (20 samples at
+    ff_hot on the extracted core, signoff sim offset):
+
+    * attempt 2, latch input pair 3 x 0.3 um instead of 1.5 x 0.15 um:
+      0.402 mV, which puts the latch's share at about 0.38 mV and the rest at
+      about 0.35 mV;
+    * attempt 3, latch input pair 4 x 0.4 um: 0.362 mV at ff_hot, 0.227 mV at
+      tt and 0.172 mV at ss_cold, with the conv codes unchanged at tt and
+      ss_cold and A2 through the storage down to 4.26 at ff_hot. In the
+      clean-clone sign-off run of that design, ripple sample 4 at ss_cold
+      stopped with "timestep too small" at 3.69 us, where the latch met its
+      balance point, so ripple_shift had no figure, and the delay's stretch
+      row missed (6.3 ns at ff_hot). The pair went back to 1.5 x 0.15 um.
+
+    The stretch row stays printed as missed (0.517 mV at ff_hot) after these
+    three recorded attempts. The larger pair meets it once the ripple and
+    delay testbenches run through the latch's balance point with it.
 
 Latch stuck at its balance point during auto-zero
     With the second stage's outputs stored, both latch inputs sit on vb3
