@@ -271,7 +271,9 @@ Notes on the rows:
   clean clone, which calls ``signoff run signoff/lc_core.toml`` and ``signoff
   run signoff/liftcolumn.toml``), both at SIGNOFF PASS. Later commits changed
   documents, the datasheet's scripts with their test, the Makefile's
-  datasheet target and the pending list. The column's rows simulate the
+  datasheet target and the pending list. A larger latch input pair was tried
+  after it and taken back (see the failure notes), so the circuits are those
+  of that run. The column's rows simulate the
   extracted lc_core with the other blocks from their schematics.
 * ``model_agreement`` is the worst difference between the real-number model,
   fitted at the corner from the block testbenches, and the transistors on the
