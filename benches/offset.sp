@@ -15,7 +15,7 @@
 * 1/8 LSB a clock over 60 clocks, from -3 to +4.4 LSB about the dark trip.
 * The ideal trip is the count where the ramp first reaches rampn. On the
 * extracted core the samples store their count about 1.1 mV (1.4 LSB) past it
-* at tt and ff_hot, five counts of latency and the plates' charge, and 0.5 to
+* at tt and ff_hot, four counts of latency and the plates' charge, and 0.5 to
 * 2.3 mV over 20 samples at ff_hot, so the window leans up.
 .param fine={lsb/8} zero=999 window=60
 .param n1=10 nend={n1+64+window+8}

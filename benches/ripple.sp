@@ -15,7 +15,7 @@
 * FINE RAMP
 * 1/8 LSB a clock over 60 clocks, from 3 LSB below to 4.4 LSB above the ideal trip of a
 * mid-scale level. On the extracted core the trip is stored about 1.4 LSB past the ideal
-* (five counts of latency and the top plates' charge), so the window leans up to hold
+* (four counts of latency and the top plates' charge), so the window leans up to hold
 * 3 sigma of offset and the shift of either ripple.
 .param level=500.3
 .param fine={lsb/8} zero=999 window=60
