@@ -2,15 +2,16 @@
 
 CONFIG := signoff/liftcolumn.toml
 
-.PHONY: all ci signoff test conv cases blocks crossings fullscale linearity datasheet layout plot-layout pending clean
+.PHONY: all ci signoff test conv cases blocks crossings fullscale ripple-phase linearity datasheet layout plot-layout pending clean
 
 all: logic
 
 include rtl/logic.mk
 
 # MAIN JOB
-# Three pixel levels converted at typical, codes printed.
-conv: logic
+# Three pixel levels converted at typical, codes printed. The rows simulate the drawn core's
+# extraction, so the layout is built first.
+conv: logic layout
 	signoff sim $(CONFIG) conv --corner tt
 
 # RECORDED RUNS OUTSIDE CI
@@ -65,6 +66,17 @@ fullscale: logic
 	$(FULLSCALE_SAMPLES) --out $(RUNS)/fullscale_samples | tee -a $(RUNS)/fullscale_samples.log
 	tclsh benches/post/fullscale_record.tcl doc/fullscale.rst $(RUNS)/fullscale_levels.log $(RUNS)/fullscale_samples.log
 
+# Ripple with the square's edges and gating delayed 0 to 7.5 ns against the clock's, at
+# ff_hot on eight mismatch samples. tee keeps make going when a sample fails, so that the
+# last step still writes the ripple phase note and lists the failure there.
+RIPPLE_PHASE := signoff sim $(CONFIG) ripple -j 3 --corner ff_hot --samples 8 --at edge=0,2.5n,5n,7.5n --out $(RUNS)/ripple_phase
+
+ripple-phase: logic
+	mkdir -p $(RUNS)
+	echo '$$ $(RIPPLE_PHASE)' > $(RUNS)/ripple_phase.log
+	$(RIPPLE_PHASE) | tee -a $(RUNS)/ripple_phase.log
+	tclsh benches/post/ripple_phase.tcl doc/ripple_phase.rst $(RUNS)/ripple_phase.log $(RUNS)/ripple_phase
+
 # Full-scale linearity of the model over all 1024 codes at tt and ff_hot, with the
 # parameters that the model testbench fits at each corner, and the model's full-scale
 # codes beside the transistors' record. The last step writes the linearity note.
@@ -116,6 +128,7 @@ ci: logic layout
 	signoff run signoff/lc_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	tclsh benches/post/cputime.tcl build/signoff/liftcolumn || status=1; \
+	tclsh benches/post/clocks.tcl build/signoff/lc_core build/signoff/liftcolumn || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -2,6 +2,7 @@
 
 .include $ROOT/cells/liftcolumn.spice
 .include $ROOT/benches/lib/logic.sp
+.include $ROOT/benches/lib/sequence.sp
 
 .param vddd=1.2
 .param tclk=10n
@@ -19,8 +20,9 @@
 .param level3=40.5 start3=896
 .param window=128
 
-* Conversion k starts at clock 10 + 210 (k - 1).
-.param n1=10 n2=220 n3=430 nend=640
+* Conversion k starts at clock 4 + span (k - 1).
+.param span={seq_conv+window+8}
+.param n1=4 n2={n1+span} n3={n2+span} nend={n3+span}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}
 
 * SUPPLIES AND REFERENCES
@@ -34,7 +36,7 @@ cibias ibias 0 1p
 
 * CLOCK AND CONTROL
 vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
-vreset rst_n 0 pwl(0 0 {5*tclk-tclk/2} 0 {5*tclk-tclk/2+100p} {vddd})
+vreset rst_n 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+100p} {vddd})
 vstart start 0 pwl(0 0
 + {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0
 + {(n2-0.5)*tclk} 0 {(n2-0.5)*tclk+100p} {vddd} {(n2+0.5)*tclk} {vddd} {(n2+0.5)*tclk+100p} 0
@@ -72,12 +74,12 @@ xlogic clk rst_n start cmp ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9
 
 * PIXEL
 * Source follower behind 4 kOhm on 1 pF of column line. The transfer edge is
-* timed to clock 32 of each conversion, and tx_err_ns below checks that the
+* timed to the sequencer's tx clock of each conversion, and tx_err_ns below checks that the
 * sequencer agrees.
 vpix pix 0 pwl(0 {vrst}
-+ {(n1+32)*tclk} {vrst} {(n1+32)*tclk+1n} {vrst-level1*lsb} {(n2-2)*tclk} {vrst-level1*lsb} {(n2-2)*tclk+1n} {vrst}
-+ {(n2+32)*tclk} {vrst} {(n2+32)*tclk+1n} {vrst-level2*lsb} {(n3-2)*tclk} {vrst-level2*lsb} {(n3-2)*tclk+1n} {vrst}
-+ {(n3+32)*tclk} {vrst} {(n3+32)*tclk+1n} {vrst-level3*lsb})
++ {(n1+seq_tx)*tclk} {vrst} {(n1+seq_tx)*tclk+1n} {vrst-level1*lsb} {(n2-1)*tclk} {vrst-level1*lsb} {(n2-1)*tclk+1n} {vrst}
++ {(n2+seq_tx)*tclk} {vrst} {(n2+seq_tx)*tclk+1n} {vrst-level2*lsb} {(n3-1)*tclk} {vrst-level2*lsb} {(n3-1)*tclk+1n} {vrst}
++ {(n3+seq_tx)*tclk} {vrst} {(n3+seq_tx)*tclk+1n} {vrst-level3*lsb})
 rpix pix col 4k
 ccol col 0 1p
 
@@ -93,7 +95,7 @@ rrampn rampnsrc rampn 500
 crampn rampn 0 1p
 
 * COLUMN
-xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftcolumn
+xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo conv cmp vddd vdd 0 liftcolumn
 
 * READOUT
 bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
@@ -102,18 +104,21 @@ bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) +
 .save v(code) v(valid) v(tx) v(cmp) i(vdd) i(vddd)
 .tran 0.2n {nend*tclk}
 
-.meas tran code_1 find v(code) at={(n2-3)*tclk}
-.meas tran code_2 find v(code) at={(n3-3)*tclk}
-.meas tran code_3 find v(code) at={(nend-3)*tclk}
-.meas tran valid_1 find v(valid) at={(n2-3)*tclk}
-.meas tran valid_2 find v(valid) at={(n3-3)*tclk}
-.meas tran valid_3 find v(valid) at={(nend-3)*tclk}
+.meas tran code_1 find v(code) at={(n2-1)*tclk}
+.meas tran code_2 find v(code) at={(n3-1)*tclk}
+.meas tran code_3 find v(code) at={(nend-1)*tclk}
+.meas tran valid_1 find v(valid) at={(n2-1)*tclk}
+.meas tran valid_2 find v(valid) at={(n3-1)*tclk}
+.meas tran valid_3 find v(valid) at={(nend-1)*tclk}
 .meas tran level_1 param={level1}
 .meas tran level_2 param={level2}
 .meas tran level_3 param={level3}
 .meas tran ttx_1 when v(tx)={vddd/2} rise=1
-.meas tran tx_err_ns param={(ttx_1 - (n1+32)*tclk)*1e9}
+.meas tran tx_err_ns param={(ttx_1 - (n1+seq_tx)*tclk)*1e9}
 .meas tran ivdd avg i(vdd) from={n2*tclk} to={n3*tclk}
 .meas tran ivddd avg i(vddd) from={n2*tclk} to={n3*tclk}
 .meas tran power_uw param={-(ivdd*vdd + ivddd*vddd)*1e6}
+
+* Simulated length, for the count of CI's clocks
+.meas tran tran_end_s max time
 .end

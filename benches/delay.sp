@@ -2,6 +2,7 @@
 
 .include $ROOT/cells/liftcolumn.spice
 .include $ROOT/benches/lib/logic.sp
+.include $ROOT/benches/lib/sequence.sp
 .include $ROOT/benches/lib/window.sp
 
 .param vddd=1.2
@@ -21,7 +22,7 @@
 .param level=500.3
 .param fine={lsb/16} zero1=971 window1=104
 .param zero2=991 window2=48
-.param n1=10 n2={n1+64+window1+8} nend={n2+64+window2+8}
+.param n1=4 n2={n1+seq_conv+window1+8} nend={n2+seq_conv+window2+8}
 .param tswitch={(n2-4)*tclk}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}
 
@@ -36,7 +37,7 @@ cibias ibias 0 1p
 
 * CLOCK AND CONTROL
 vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
-vreset rst_n 0 pwl(0 0 {5*tclk-tclk/2} 0 {5*tclk-tclk/2+100p} {vddd})
+vreset rst_n 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+100p} {vddd})
 vstart start 0 pwl(0 0 {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0
 + {(n2-0.5)*tclk} 0 {(n2-0.5)*tclk+100p} {vddd} {(n2+0.5)*tclk} {vddd} {(n2+0.5)*tclk+100p} 0)
 
@@ -66,10 +67,10 @@ xlogic clk rst_n start cmp ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vddd 0 lc_bench_logic
 
 * PIXEL
-* Both conversions see the same level, transferred at clock 32 of each.
+* Both conversions see the same level, transferred at the sequencer's tx clock of each.
 vpix pix 0 pwl(0 {vrst}
-+ {(n1+32)*tclk} {vrst} {(n1+32)*tclk+1n} {vrst-level*lsb} {(n2-2)*tclk} {vrst-level*lsb} {(n2-2)*tclk+1n} {vrst}
-+ {(n2+32)*tclk} {vrst} {(n2+32)*tclk+1n} {vrst-level*lsb})
++ {(n1+seq_tx)*tclk} {vrst} {(n1+seq_tx)*tclk+1n} {vrst-level*lsb} {(n2-1)*tclk} {vrst-level*lsb} {(n2-1)*tclk+1n} {vrst}
++ {(n2+seq_tx)*tclk} {vrst} {(n2+seq_tx)*tclk+1n} {vrst-level*lsb})
 rpix pix col 4k
 ccol col 0 1p
 
@@ -86,7 +87,7 @@ rrampn rampnsrc rampn 500
 crampn rampn 0 1p
 
 * COLUMN
-xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftcolumn
+xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo conv cmp vddd vdd 0 liftcolumn
 
 * READOUT
 bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
@@ -95,12 +96,15 @@ bramp ramp 0 v={v(rampsrc) - vrampn + level*lsb}
 
 * Times for the control section, which sees no .param
 .csparam tstop={nend*tclk}
-.csparam tfine={(n1+64+4)*tclk}
-.csparam tfineend={(n1+64+window1)*tclk}
+.csparam tfine={(n1+seq_conv+4)*tclk}
+.csparam tfineend={(n1+seq_conv+window1)*tclk}
 .csparam tconv1={(n2-1)*tclk}
 .csparam tconv2={(nend-1)*tclk}
-.csparam ifirst={floor((n2+64+1)*tclk/0.2n)}
+.csparam ifirst={floor((n2+seq_conv+1)*tclk/0.2n)}
 .csparam ilast={floor((nend-6)*tclk/0.2n)}
+
+* Simulated length, for the count of CI's clocks
+.meas tran tran_end_s max time
 
 .control
 save v(code) v(valid) v(ramp) v(xcol.o2p) v(xcol.o2n)

@@ -2,6 +2,7 @@
 
 .include $ROOT/cells/liftcolumn.spice
 .include $ROOT/benches/lib/logic.sp
+.include $ROOT/benches/lib/sequence.sp
 
 .param vddd=1.2
 .param tclk=10n
@@ -16,8 +17,8 @@
 * conversion comes first, then the full one from step 0.
 .param level=0
 .param start1=896 window1=128 start2=0 window2=1024
-.param n1=10 n2={n1+64+window1+12} nend={n2+64+window2+12}
-.param tend1={(n1+64+window1+3)*tclk} tend2={(n2+64+window2+3)*tclk}
+.param n1=4 n2={n1+seq_conv+window1+8} nend={n2+seq_conv+window2+8}
+.param tend1={(n1+seq_conv+window1+3)*tclk} tend2={(n2+seq_conv+window2+3)*tclk}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}
 
 * SUPPLIES AND REFERENCES
@@ -31,7 +32,7 @@ cibias ibias 0 1p
 
 * CLOCK AND CONTROL
 vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
-vreset rst_n 0 pwl(0 0 {5*tclk-tclk/2} 0 {5*tclk-tclk/2+100p} {vddd})
+vreset rst_n 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+100p} {vddd})
 vstart start 0 pwl(0 0
 + {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0
 + {(n2-0.5)*tclk} 0 {(n2-0.5)*tclk+100p} {vddd} {(n2+0.5)*tclk} {vddd} {(n2+0.5)*tclk+100p} 0)
@@ -67,10 +68,10 @@ xlogic clk rst_n start cmp ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vddd 0 lc_bench_logic
 
 * PIXEL
-* The same level in both conversions, transferred at clock 32 of each.
+* The same level in both conversions, transferred at the sequencer's tx clock of each.
 vpix pix 0 pwl(0 {vrst}
-+ {(n1+32)*tclk} {vrst} {(n1+32)*tclk+1n} {vrst-level*lsb} {(n2-2)*tclk} {vrst-level*lsb} {(n2-2)*tclk+1n} {vrst}
-+ {(n2+32)*tclk} {vrst} {(n2+32)*tclk+1n} {vrst-level*lsb})
++ {(n1+seq_tx)*tclk} {vrst} {(n1+seq_tx)*tclk+1n} {vrst-level*lsb} {(n2-1)*tclk} {vrst-level*lsb} {(n2-1)*tclk+1n} {vrst}
++ {(n2+seq_tx)*tclk} {vrst} {(n2+seq_tx)*tclk+1n} {vrst-level*lsb})
 rpix pix col 4k
 ccol col 0 1p
 
@@ -84,7 +85,7 @@ rrampn rampnsrc rampn 500
 crampn rampn 0 1p
 
 * COLUMN
-xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftcolumn
+xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo conv cmp vddd vdd 0 liftcolumn
 
 * READOUT
 bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
@@ -102,10 +103,10 @@ bcaz2 caz2 0 v={v(xcol.o2p) - v(xcol.o2n) - v(xcol.xgain2.d2p) + v(xcol.xgain2.d
 .save v(code) v(valid) v(plates) v(caz) v(caz2)
 .tran 0.2n {nend*tclk}
 
-.meas tran code_window find v(code) at={(n2-3)*tclk}
-.meas tran valid_window find v(valid) at={(n2-3)*tclk}
-.meas tran code_full find v(code) at={(nend-3)*tclk}
-.meas tran valid_full find v(valid) at={(nend-3)*tclk}
+.meas tran code_window find v(code) at={(n2-1)*tclk}
+.meas tran valid_window find v(valid) at={(n2-1)*tclk}
+.meas tran code_full find v(code) at={(nend-1)*tclk}
+.meas tran valid_full find v(valid) at={(nend-1)*tclk}
 .meas tran level_lsb param={level}
 .meas tran plates_window find v(plates) at={tend1}
 .meas tran plates_full find v(plates) at={tend2}
@@ -116,4 +117,7 @@ bcaz2 caz2 0 v={v(xcol.o2p) - v(xcol.o2n) - v(xcol.xgain2.d2p) + v(xcol.xgain2.d
 .meas tran drift_plates_mv param={(plates_full - plates_window)*1e3}
 .meas tran drift_caz_mv param={(caz_full - caz_window)*1e3}
 .meas tran drift_caz2_mv param={(caz2_full - caz2_window)*1e3}
+
+* Simulated length, for the count of CI's clocks
+.meas tran tran_end_s max time
 .end

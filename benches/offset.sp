@@ -2,6 +2,7 @@
 
 .include $ROOT/cells/liftcolumn.spice
 .include $ROOT/benches/lib/logic.sp
+.include $ROOT/benches/lib/sequence.sp
 .include $ROOT/benches/lib/window.sp
 
 .param vddd=1.2
@@ -12,13 +13,13 @@
 .param vrampn={vrst+dramp}
 
 * FINE RAMP
-* 1/8 LSB a clock over 60 clocks, from -3 to +4.4 LSB about the dark trip.
-* The ideal trip is the count where the ramp first reaches rampn. On the
-* extracted core the samples store their count about 1.1 mV (1.4 LSB) past it
-* at tt and ff_hot, four counts of latency and the plates' charge, and 0.5 to
-* 2.3 mV over 20 samples at ff_hot, so the window leans up.
-.param fine={lsb/8} zero=999 window=60
-.param n1=10 nend={n1+64+window+8}
+* 1/8 LSB a clock over 48 clocks, from 1.5 LSB below to 4.4 LSB above the dark trip. The
+* ideal trip is the count where the ramp first reaches rampn. On the extracted core the
+* samples store their count about 1.1 mV (1.4 LSB) past it, four counts of latency and the
+* plates' charge, with a sigma of up to 0.52 mV at ff_hot, so the window holds four sigma
+* either side of that.
+.param fine={lsb/8} zero=1011 window=48
+.param n1=4 nend={n1+seq_conv+window+8}
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -31,7 +32,7 @@ cibias ibias 0 1p
 
 * CLOCK AND CONTROL
 vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
-vreset rst_n 0 pwl(0 0 {5*tclk-tclk/2} 0 {5*tclk-tclk/2+100p} {vddd})
+vreset rst_n 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+100p} {vddd})
 vstart start 0 pwl(0 0 {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0)
 xwindow ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 vddd 0
 + lc_bench_window start=0 length={window}
@@ -58,7 +59,7 @@ rrampn rampnsrc rampn 500
 crampn rampn 0 1p
 
 * COLUMN
-xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftcolumn
+xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo conv cmp vddd vdd 0 liftcolumn
 
 * READOUT
 bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
@@ -73,4 +74,7 @@ bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) +
 .meas tran first_count param={1023}
 .meas tran window_counts param={window}
 .meas tran step_mv param={fine*1e3}
+
+* Simulated length, for the count of CI's clocks
+.meas tran tran_end_s max time
 .end

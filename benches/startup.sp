@@ -53,7 +53,7 @@ rrampn rampnsrc rampn 500
 crampn rampn 0 1p
 
 * COLUMN
-xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo cmp vddd vdd 0 liftcolumn
+xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo conv cmp vddd vdd 0 liftcolumn
 
 * TAIL METERS
 * One unit of each tail, outside the cells because the extracted core has no device names to
@@ -78,6 +78,9 @@ cmetergain2t metergain2t 0 1p
 emetergain2 metergain2s 0 metergain2t 0 1
 vmetergain2 metergain2s metergain2d 0
 xmetergain2 metergain2d metergain2g 0 0 sg13_lv_nmos w=1u l=2u
+
+* Simulated length, for the count of CI's clocks
+.meas tran tran_end_s max time
 
 .control
 save v(xcol.xcore.outp) v(xcol.xcore.outn) i(vmeterpre) i(vmetergain2)

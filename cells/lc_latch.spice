@@ -1,13 +1,17 @@
-.subckt lc_latch o2p o2n clk azo cmp cmpb vdd vss
+.subckt lc_latch o2p o2n clk en cmp cmpb vdd vss
 
 * CLOCK GATE
-* The latch rests in precharge while azo is high. Its inputs then sit on vb3 together, and a
-* StrongARM that evaluates exactly balanced inputs resolves only on noise, which the simulator
-* does not have. It also keeps the kickback off o2p, o2n at the instant their storage opens.
+* The latch rests in precharge with cmp cleared while en is low, which is everything outside
+* the compare phase. Through auto-zero its inputs sit on vb3 together, and a StrongARM that
+* evaluates exactly balanced inputs resolves only on noise, which the simulator does not have.
+* Between the ramps' closing and the compare phase the preamplifier is still settling, and a
+* decision taken there would be stale.
+XEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XEN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 XIP1 clkm clk vdd vdd sg13_lv_pmos w=4u l=0.13u      ; two in series drive the tail and four precharge gates
-XIP2 clkb azo clkm vdd sg13_lv_pmos w=4u l=0.13u
+XIP2 clkb enb clkm vdd sg13_lv_pmos w=4u l=0.13u
 XIN1 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
-XIN2 clkb azo vss vss sg13_lv_nmos w=1u l=0.13u
+XIN2 clkb enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * STRONGARM
 XMT tail clkb vss vss sg13_lv_nmos w=2u l=0.13u      ; stronger than the pair, so it never limits
@@ -34,9 +38,12 @@ XBP2 r1 a2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XBN2 r1 a2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * NOR SR LATCH
-* s1 rises when o2p wins, which sets cmp. Both low during precharge, so cmp holds.
-XSP1 sp cmpb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XSP2 cmp r1 sp vdd sg13_lv_pmos w=1u l=0.13u
+* s1 rises when o2p wins, which sets cmp. Both low during precharge, so cmp holds. enb is a
+* third input of the cmp gate, which clears cmp outside the compare phase.
+XSP0 sq enb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XSP1 sp cmpb sq vdd sg13_lv_pmos w=1.5u l=0.13u
+XSP2 cmp r1 sp vdd sg13_lv_pmos w=1.5u l=0.13u     ; three in series, widened to keep the rise time
+XSN0 cmp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSN1 cmp r1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSN2 cmp cmpb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XRP1 rp cmp vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -7,7 +7,7 @@ export PLATFORM    = ihp-sg13g2
 
 export VERILOG_FILES = $(LIFTCOLUMN_ROOT)/rtl/lc_seq.sv \
                        $(LIFTCOLUMN_ROOT)/rtl/lc_reg.sv \
-                       $(LIFTCOLUMN_FLOW)/lc_digital.sv
+                       $(LIFTCOLUMN_ROOT)/rtl/lc_digital.sv
 export SDC_FILE      = $(LIFTCOLUMN_FLOW)/lc_digital.sdc
 export SYNTH_HDL_FRONTEND = slang
 

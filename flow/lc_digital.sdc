@@ -13,9 +13,10 @@ set_input_delay -clock clk -max 2.0 $controls
 set_input_delay -clock clk -min 0.0 $controls
 
 # The latch decides on the falling edge and its SR latch holds cmp from then on,
-# within 3 ns at ss_cold, so cmp moves between 5 and 8 ns after the rising edge.
+# within 3 ns at ss_cold. conv's fall clears cmp soon after a rising edge, so its
+# earliest change is taken at the edge itself, as for the other inputs.
 set_input_delay -clock clk -max 8.0 [get_ports cmp]
-set_input_delay -clock clk -min 5.0 [get_ports cmp]
+set_input_delay -clock clk -min 0.0 [get_ports cmp]
 
 # OUTPUTS
 set_output_delay -clock clk -max 2.0 [all_outputs]

@@ -173,7 +173,7 @@ proc model::code_diff {model column} {
 # Sources of the model testbench and the options that set its parameters.
 proc model::sources {root} {
     set files {}
-    foreach source {model/model_tb.sv model/lc_column.sv rtl/lc_seq.sv rtl/lc_reg.sv} {
+    foreach source {model/model_tb.sv model/lc_column.sv rtl/lc_digital.sv rtl/lc_seq.sv rtl/lc_reg.sv} {
         lappend files [file join $root $source]
     }
     return $files

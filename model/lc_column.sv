@@ -27,33 +27,7 @@ module lc_column #(
   localparam real LAST_STEP = 15.0;     // rampp - rampn at cnt = 0, LSB
 
   // SEQUENCER AND REGISTER
-  lc_seq sequencer (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .start     (start),
-      .win_start (win_start),
-      .win_len   (win_len),
-      .rs        (rs),
-      .ss        (ss),
-      .rr        (rr),
-      .sr        (sr),
-      .azp       (azp),
-      .azn       (azn),
-      .azo       (azo),
-      .tx        (tx),
-      .conv      (conv),
-      .cnt       (cnt)
-  );
-
-  lc_reg register (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .conv  (conv),
-      .cmp   (cmp),
-      .cnt   (cnt),
-      .code  (code),
-      .valid (valid)
-  );
+  lc_digital digital (.*);
 
   // SAMPLING
   // The signal is taken as azp opens, with the reset level as reference.
@@ -122,12 +96,18 @@ module lc_column #(
   end
 
   // LATCH
-  // Evaluates on each falling edge of the clock and holds cmp while azo is high.
+  // Evaluates on each falling edge while conv is high and is held in precharge, with cmp
+  // cleared, while conv is low. The clear is repeated on every falling edge so that a cmp
+  // forced by a testbench does not outlive its release.
   initial cmp = 1'b0;
 
-  always @(negedge clk) begin
-    advance();
-    if (!stored) cmp <= o2_mv > 0.0;
+  always @(negedge clk or negedge conv) begin
+    if (!conv) begin
+      cmp <= 1'b0;
+    end else begin
+      advance();
+      cmp <= o2_mv > 0.0;
+    end
   end
 
 endmodule

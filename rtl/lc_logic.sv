@@ -33,32 +33,6 @@ module lc_logic (
   assign {clk, rst_n, start, cmp, win_start, win_len} = stimulus;
   assign response = {rs, ss, rr, sr, azp, azn, azo, tx, conv, valid, code, cnt};
 
-  lc_seq sequencer (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .start     (start),
-      .win_start (win_start),
-      .win_len   (win_len),
-      .rs        (rs),
-      .ss        (ss),
-      .rr        (rr),
-      .sr        (sr),
-      .azp       (azp),
-      .azn       (azn),
-      .azo       (azo),
-      .tx        (tx),
-      .conv      (conv),
-      .cnt       (cnt)
-  );
-
-  lc_reg column_register (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .conv  (conv),
-      .cmp   (cmp),
-      .cnt   (cnt),
-      .code  (code),
-      .valid (valid)
-  );
+  lc_digital digital (.*);
 
 endmodule

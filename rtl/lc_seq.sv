@@ -1,6 +1,19 @@
 // Conversion sequencer and down counter of one liftcolumn column.
 
-module lc_seq (
+module lc_seq #(
+    // PHASE CLOCKS
+    // Clocks after the start edge at which each phase begins.
+    parameter logic [11:0] AZO_OPEN   = 12'd16,
+    parameter logic [11:0] AZN_OPEN   = 12'd17,
+    parameter logic [11:0] RS_OPEN    = 12'd18,
+    parameter logic [11:0] TX_RISE    = 12'd19,
+    parameter logic [11:0] TX_FALL    = 12'd23,
+    parameter logic [11:0] AZP_OPEN   = 12'd27,
+    parameter logic [11:0] SS_OPEN    = 12'd28,
+    parameter logic [11:0] RAMP_CLOSE = 12'd29,
+    parameter logic [11:0] CONV_RISE  = 12'd43,   // compare phase, latch out of precharge
+    parameter logic [11:0] TAIL       = 12'd4     // clocks of held count after the window
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -18,17 +31,15 @@ module lc_seq (
     output logic [9:0]  cnt
 );
 
-  // PHASE CLOCKS
-  localparam logic [11:0] AZO_OPEN   = 12'd28;
-  localparam logic [11:0] AZN_OPEN   = 12'd29;
-  localparam logic [11:0] RS_OPEN    = 12'd30;
-  localparam logic [11:0] TX_RISE    = 12'd32;
-  localparam logic [11:0] TX_FALL    = 12'd41;
-  localparam logic [11:0] AZP_OPEN   = 12'd59;
-  localparam logic [11:0] SS_OPEN    = 12'd60;
-  localparam logic [11:0] RAMP_CLOSE = 12'd61;
-  localparam logic [11:0] CONV_RISE  = 12'd64;
-  localparam logic [11:0] TAIL       = 12'd4;   // clocks of held count after the window
+  // PHASE ORDER
+  // The release runs to conv_fall + 2, which must fit the 12-bit step with the longest
+  // window of 2047 counts.
+  if (!(AZO_OPEN > 0 && AZO_OPEN < AZN_OPEN && AZN_OPEN < RS_OPEN && RS_OPEN < TX_RISE &&
+        TX_RISE < TX_FALL && TX_FALL <= AZP_OPEN && AZP_OPEN < SS_OPEN &&
+        SS_OPEN < RAMP_CLOSE && RAMP_CLOSE < CONV_RISE &&
+        int'(CONV_RISE) + 2047 + int'(TAIL) + 2 < 4096)) begin : order_check
+    $error("lc_seq: phase clocks out of order or past the step counter");
+  end
 
   // AUTO-ZERO SWITCHES
   // Every flop here resets to 0, so the auto-zero switches are held by flags that record

@@ -1,5 +1,5 @@
 # LOGIC FOR COSIMULATION
-LOGIC_SOURCES := rtl/lc_seq.sv rtl/lc_reg.sv rtl/lc_logic.sv
+LOGIC_SOURCES := rtl/lc_seq.sv rtl/lc_reg.sv rtl/lc_digital.sv rtl/lc_logic.sv
 LOGIC_BUILD   := build/rtl
 
 .PHONY: logic
@@ -13,5 +13,6 @@ $(LOGIC_BUILD)/lc_logic.so: $(LOGIC_SOURCES) rtl/logic.mk
 	mkdir -p $(LOGIC_BUILD)
 	cp rtl/lc_logic.sv $(LOGIC_BUILD)/lc_logic.v
 	cd $(LOGIC_BUILD) && ngspice -b vlnggen lc_logic.v $(CURDIR)/rtl/lc_seq.sv $(CURDIR)/rtl/lc_reg.sv \
+	    $(CURDIR)/rtl/lc_digital.sv \
 	    -- -Wall --x-initial 0 --top-module lc_logic > vlnggen.log 2>&1
 	test -f $@ || { cat $(LOGIC_BUILD)/vlnggen.log; exit 1; }

@@ -13,14 +13,14 @@ proc parse {text names} {
     }
 }
 
-set column_log {case window 0: level 960.7 window 0+128, decision at clock 114 count 973, code 973 valid 1
-FAIL window 0: register: 86 clocks wrong, first at clock 116 after start: code 972 valid 1, expected 973 valid 1
+set column_log {case window 0: level 960.7 window 0+128, decision at clock 100 count 973, code 973 valid 1
+FAIL window 0: register: 86 clocks wrong, first at clock 102 after start: code 972 valid 1, expected 973 valid 1
 FAIL window 0: code: code 896 valid 1 for level 960.7, expected 971 to 975
 failures = 2
 column_tb.sv:294: $finish called at 31304000 (1ps)}
 
 set reset_log {UNKNOWN power-up before a clock edge: valid = x
-FAIL reset at clock 69: code = 522, expected 0
+FAIL reset at clock 55: code = 522, expected 0
 reset_unknowns = 1
 failures = 1}
 

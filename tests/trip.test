@@ -80,14 +80,17 @@ test offset-deck-1 {fine step of 1/8 LSB or finer} -body {
     regexp {^\{lsb/(\d+)\}$} [dict get $deck fine] -> division
     expr {$division >= 8}
 } -result 1
-test offset-deck-2 {3 LSB below the ideal trip} -body {
+# The window holds four sigma of the worst corner's offset (0.52 mV, 2.7 LSB, at ff_hot)
+# either side of the mean stored trip, which lies about 1.4 LSB past the ideal with the
+# column's latency.
+test offset-deck-2 {four sigma below the mean stored trip} -body {
     regexp {^\{lsb/(\d+)\}$} [dict get $deck fine] -> division
-    expr {(1023 - [dict get $deck zero]) >= 3 * $division}
+    expr {(1023 - [dict get $deck zero]) >= (2.7 - 1.4) * $division}
 } -result 1
-test offset-deck-3 {3 LSB and the latency above the ideal trip} -body {
+test offset-deck-3 {four sigma above the mean stored trip} -body {
     regexp {^\{lsb/(\d+)\}$} [dict get $deck fine] -> division
     set last [expr {1023 - [dict get $deck window] + 1}]
-    expr {[dict get $deck zero] - $last - 2 >= 3 * $division}
+    expr {[dict get $deck zero] - $last >= (1.4 + 2.7) * $division}
 } -result 1
 
 cleanupTests

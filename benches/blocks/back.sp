@@ -36,6 +36,7 @@ Vb3 vb3 0 {0.7*vdd}
 * so each run starts from the stage's own auto-zero. The inductors give the floating o2p,
 * o2n a DC level for the operating point of the ac run and are open above 1 kHz.
 Vazo azo 0 pwl(0 {vdd*held_az} 5n {vdd*held_az} 5.1n 0)
+Ven en 0 pwl(0 {vdd*(1-held_az)} 5n {vdd*(1-held_az)} 5.1n {vdd})   ; the latch's compare phase starts as azo opens
 Lhp o2p vb3 1e6
 Lhn o2n vb3 1e6
 
@@ -68,11 +69,14 @@ XCK clkl ckmix vddd 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
 XG in2p in2n o2p o2n vbn2 vb3 azo vdda 0 lc_gain2
-XL o2p o2n clkl azo cmp cmpb vddl 0 lc_latch
+XL o2p o2n clkl en cmp cmpb vddl 0 lc_latch
 
 * LOADS
 XLP cmpq cmp vddd 0 sg13g2_buf_2
 XLN cmpbq cmpb vddd 0 sg13g2_buf_2
+
+* Simulated length, for the count of CI's clocks
+.meas tran tran_end_s max time
 
 .control
 set num_threads=1

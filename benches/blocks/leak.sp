@@ -41,7 +41,7 @@ vo2n o2n 0 {vb3v + (start > 0.5 ? o2swing : 0)}
 xsample col rampp rampn vcm inp inn off off on on off off vdd 0 lc_sample
 xcore inp inn in2p in2n vcmo vbn vbc vb2 off vdd 0 lc_core
 xgain2 in2p in2n o2p o2n vbn2 vb3 off vdd 0 lc_gain2
-xlatch o2p o2n on off cmp cmpb vdd 0 lc_latch
+xlatch o2p o2n on on cmp cmpb vdd 0 lc_latch
 xbias ibias vbn vbc vbn2 vcmo vb2 vb3 vdd 0 lc_bias
 
 .control

@@ -14,11 +14,11 @@ Vstart start 0 PWL(0 0 41n 0 41.1n {vddd} 49n {vddd} 49.1n 0
 + 241n 0 241.1n {vddd} 249n {vddd} 249.1n 0)
 
 * COMPARATOR
-* cmp moves 0.3 ns after a falling edge, as the latch does. It is high over clocks 45 to 50,
-* before conv, then rises for good after clock 67 with one drop over clocks 69 and 70.
-* The register must keep the count of clock 67 (1023 - 500 - 3 = 520).
-Vcmp cmp 0 PWL(0 0 500.35n 0 500.45n {vddd} 550.35n {vddd} 550.45n 0
-+ 720.35n 0 720.45n {vddd} 740.35n {vddd} 740.45n 0 760.35n 0 760.45n {vddd})
+* cmp moves 0.3 ns after a falling edge, as the latch does. It is high over clocks 24 to 29,
+* before conv, then rises for good after clock 46 with one drop over clocks 48 and 49.
+* The register must keep the count of clock 46 (1023 - 500 - 3 = 520).
+Vcmp cmp 0 PWL(0 0 290.35n 0 290.45n {vddd} 340.35n {vddd} 340.45n 0
++ 510.35n 0 510.45n {vddd} 530.35n {vddd} 530.45n 0 550.35n 0 550.45n {vddd})
 
 * WINDOW
 * win_start 500 (01 1111 0100), win_len 8
@@ -74,6 +74,9 @@ Xline_azo azo_b 0 cparasitic c=20f
 Xline_tx tx_b 0 cparasitic c=20f
 Xline_conv conv_b 0 cparasitic c=20f
 
+* Simulated length, for the count of CI's clocks
+.meas tran tran_end_s max time
+
 .control
 set num_threads=1
 save vddd rs_b ss_b rr_b sr_b azp_b azn_b azo_b tx_b conv_b valid
@@ -124,7 +127,7 @@ set nodes = ( azo_b azn_b rs_b tx_b tx_b azp_b ss_b rr_b sr_b
 + conv_b conv_b rr_b sr_b azo_b azn_b rs_b azp_b ss_b valid )
 set directions = ( fall fall fall rise fall fall fall rise rise
 + rise fall fall fall rise rise rise rise rise rise )
-compose expected values 28 29 30 32 41 59 60 61 61 64 76 77 77 78 78 78 78 78 68
+compose expected values 16 17 18 19 23 27 28 29 29 43 55 56 56 57 57 57 57 57 47
 let item = 1
 while item <= length(expected)
   let edge_time = -1
@@ -138,7 +141,7 @@ end
 * COUNTER AND CODE
 * cnt is read 3 ns after an edge. It shows the window's first count from the start
 * and holds its last window count for the 4 clocks after the window.
-compose count_clocks values 63 64 66 71 72 75
+compose count_clocks values 42 43 45 50 51 54
 compose count_expected values 523 523 521 516 516 516
 let item = 0
 while item < length(count_clocks)

@@ -19,6 +19,19 @@ module column_tb;
 
   always #5 clk = ~clk;
 
+  // PHASE CLOCKS
+  // Read from the sequencer under test, so that every check follows its parameters.
+  int azo_open   = column.digital.AZO_OPEN;
+  int azn_open   = column.digital.AZN_OPEN;
+  int rs_open    = column.digital.RS_OPEN;
+  int tx_rise    = column.digital.TX_RISE;
+  int tx_fall    = column.digital.TX_FALL;
+  int azp_open   = column.digital.AZP_OPEN;
+  int ss_open    = column.digital.SS_OPEN;
+  int ramp_close = column.digital.RAMP_CLOSE;
+  int conv_rise  = column.digital.CONV_RISE;
+  int tail       = column.digital.TAIL;
+
   // FAILURES
   int failures = 0;
 
@@ -40,8 +53,12 @@ module column_tb;
   end
 
   // Every check reads the outputs 1 ns before a rising edge, where the register and the
-  // sequencer have settled and the latch has decided, so no check races an update.
+  // sequencer have settled and the latch has decided, so no check races an update. The
+  // register sees at each edge the cmp of the sample before it.
+  logic last_cmp = 1'b0;                        // cmp at the previous sample
+
   task automatic tick;
+    last_cmp = cmp;
     @(posedge clk);
     #9;
   endtask
@@ -82,10 +99,14 @@ module column_tb;
   // Sample n follows the nth rising edge from the start edge. Phases, counter and register
   // are compared on every sample, and each counts one failure per conversion. The register
   // is held to the cmp and cnt that were seen, so a sequencer fault is not counted twice.
+  // A decision is a sample inside conv with cmp high that follows one with cmp low.
+  // cmp can be forced high from sample force_from and released at sample force_to, and
+  // keeps the forced value until the latch next writes it.
   logic [9:0] seen_cnt [DEPTH];
 
   task automatic convert(input string name, input real level, input int first_step,
-                         input int length, input bit hold_start);
+                         input int length, input bit hold_start,
+                         input int force_from = -1, input int force_to = -1);
     int first_count, count_end, conv_fall, ramp_open, close, last;
     int conv_first, conv_after;
     int expected_cnt, offset;
@@ -96,8 +117,8 @@ module column_tb;
     string phase_first, count_first, register_first;
 
     first_count = 1023 - first_step;
-    count_end   = 64 + length;
-    conv_fall   = count_end + 4;
+    count_end   = conv_rise + length;
+    conv_fall   = count_end + tail;
     ramp_open   = conv_fall + 1;
     close       = conv_fall + 2;
     last        = hold_start ? close : close + IDLE;
@@ -117,6 +138,8 @@ module column_tb;
     for (int n = 0; n <= last; n++) begin
       tick();
       if (n == 0 && !hold_start) start = 1'b0;
+      if (n == force_from) force column.cmp = 1'b1;
+      if (n == force_to) release column.cmp;
 
       // The conversion must keep the window latched at its start.
       if (n == 10 && hold_start) begin
@@ -125,15 +148,15 @@ module column_tb;
       end
 
       // PHASES
-      phase_ok = rs  === !(n >= 30 && n < close) &&
-                 ss  === !(n >= 60 && n < close) &&
-                 azp === !(n >= 59 && n < close) &&
-                 azn === !(n >= 29 && n < close) &&
-                 azo === !(n >= 28 && n < close) &&
-                 rr  === (n >= 61 && n < ramp_open) &&
-                 sr  === (n >= 61 && n < ramp_open) &&
-                 tx  === (n >= 32 && n < 41) &&
-                 conv === (n >= 64 && n < conv_fall);
+      phase_ok = rs  === !(n >= rs_open && n < close) &&
+                 ss  === !(n >= ss_open && n < close) &&
+                 azp === !(n >= azp_open && n < close) &&
+                 azn === !(n >= azn_open && n < close) &&
+                 azo === !(n >= azo_open && n < close) &&
+                 rr  === (n >= ramp_close && n < ramp_open) &&
+                 sr  === (n >= ramp_close && n < ramp_open) &&
+                 tx  === (n >= tx_rise && n < tx_fall) &&
+                 conv === (n >= conv_rise && n < conv_fall);
       if (!phase_ok) begin
         if (phase_bad == 0) phase_first = $sformatf("clock %0d after start: %s", n, switches());
         phase_bad++;
@@ -141,8 +164,8 @@ module column_tb;
 
       // COUNTER
       // The count shows the window's first step from the start edge, counts down from
-      // clock 64, holds its last window count and never passes 0.
-      offset = n < 64 ? 0 : (n - 64 < length - 1 ? n - 64 : length - 1);
+      // conv's rise, holds its last window count and never passes 0.
+      offset = n < conv_rise ? 0 : (n - conv_rise < length - 1 ? n - conv_rise : length - 1);
       expected_cnt = first_count - offset < 0 ? 0 : first_count - offset;
       if (cnt !== expected_cnt[9:0]) begin
         if (count_bad == 0)
@@ -175,7 +198,7 @@ module column_tb;
       if (n < DEPTH) seen_cnt[n] = cnt;
       if (conv === 1'b1) begin
         if (conv_first < 0) conv_first = n;
-        if (decided_at < 0 && cmp === 1'b1) decided_at = n;
+        if (decided_at < 0 && cmp === 1'b1 && last_cmp === 1'b0) decided_at = n;
       end else if (conv_first >= 0 && conv_after < 0) begin
         conv_after = n;
       end
@@ -244,27 +267,44 @@ module column_tb;
 
     // DECISION AFTER THE LAST STEP
     // The window ends one count before the decision of the window from 440, so the ramp
-    // has passed the trip level and the stages decide during the 4 held clocks.
+    // has passed the trip level and the stages decide during the held clocks of the tail.
     end_count = int'(mid_code) + 1;
     convert("after last step", 500.3, 1023 - end_count - 127, 128, 1'b0);
-    tail_start = 64 + 128;
-    if (decided_at < tail_start || decided_at >= tail_start + 4 || code !== end_count[9:0] ||
+    tail_start = conv_rise + 128;
+    if (decided_at < tail_start || decided_at >= tail_start + tail || code !== end_count[9:0] ||
         valid !== 1'b1)
       fail("after last step: result",
            $sformatf("decision at clock %0d, code %0d valid %b, expected clock %0d to %0d, code %0d valid 1",
-                     decided_at, code, valid, tail_start, tail_start + 3, end_count));
+                     decided_at, code, valid, tail_start, tail_start + tail - 1, end_count));
 
     // CMP HIGH FROM THE FIRST COUNT
+    // The pixel is past the ramp's start, so the latch's first evaluation decides.
     convert("from first count", 500.3, 600, 128, 1'b0);
-    if (decided_at != 64 || code !== 10'd423 || valid !== 1'b1)
-      fail("from first count: result", $sformatf("decision at clock %0d, code %0d valid %b, expected 64, 423, 1",
-                                                  decided_at, code, valid));
+    if (decided_at != conv_rise || code !== 10'd423 || valid !== 1'b1)
+      fail("from first count: result", $sformatf("decision at clock %0d, code %0d valid %b, expected %0d, 423, 1",
+                                                  decided_at, code, valid, conv_rise));
+
+    // CMP HIGH BEFORE THE COMPARE PHASE
+    // Forced from the ramps' closing and released one sample before conv rises, so the
+    // register still sees it high at conv's rising edge. The decision must be the pixel's own.
+    convert("high before conv", 500.3, 440, 128, 1'b0, ramp_close, conv_rise - 1);
+    expect_code("high before conv", 500.3);
+    if (code !== mid_code)
+      fail("high before conv: same code", $sformatf("code %0d against %0d without the forced cmp",
+                                                     code, mid_code));
+
+    // Held high from the ramps' closing into the compare phase on a pixel past the ramp's
+    // start. cmp is never seen low, so no decision may be stored.
+    convert("stale into conv", 500.3, 600, 128, 1'b0, ramp_close, conv_rise + 3);
+    if (decided_at >= 0 || code !== 10'd0 || valid !== 1'b1)
+      fail("stale into conv: result", $sformatf("decision at clock %0d, code %0d valid %b, expected none, 0, 1",
+                                                 decided_at, code, valid));
 
     // NO WRAP BELOW 0
     // A pixel 40 LSB above its reset level never trips, and the window runs 64 counts past 0.
     convert("no wrap", -40.0, 960, 128, 1'b0);
     clean = 1'b1;
-    for (int n = 64 + 63; n < 64 + 128 + 4; n++) clean &= seen_cnt[n] === 10'd0;
+    for (int n = conv_rise + 63; n < conv_rise + 128 + tail; n++) clean &= seen_cnt[n] === 10'd0;
     if (!clean || decided_at >= 0 || code !== 10'd0 || valid !== 1'b1)
       fail("no wrap: result", $sformatf("count held at 0 %b, decision at clock %0d, code %0d valid %b",
                                          clean, decided_at, code, valid));

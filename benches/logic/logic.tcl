@@ -4,10 +4,10 @@ namespace eval logic {
     # Benches: top module, log name, figures it prints, sources from the project's root
     variable benches {
         column_tb column {failures} {
-            rtl/lc_seq.sv rtl/lc_reg.sv model/lc_column.sv benches/logic/column_tb.sv
+            rtl/lc_seq.sv rtl/lc_reg.sv rtl/lc_digital.sv model/lc_column.sv benches/logic/column_tb.sv
         }
         reset_tb reset {reset_unknowns failures} {
-            rtl/lc_seq.sv rtl/lc_reg.sv rtl/lc_logic.sv benches/logic/reset_tb.sv
+            rtl/lc_seq.sv rtl/lc_reg.sv rtl/lc_digital.sv rtl/lc_logic.sv benches/logic/reset_tb.sv
         }
     }
 

@@ -20,6 +20,12 @@ module reset_tb;
 
   assign {rs, ss, rr, sr, azp, azn, azo, tx, conv, valid, code, cnt} = response;
 
+  // PHASE CLOCKS
+  int tx_rise   = logic_top.digital.TX_RISE;
+  int conv_rise = logic_top.digital.CONV_RISE;
+  int inside_tx;                                // clock of the reset in the sampling phase
+  int inside_conv;                              // clock of the reset in the conversion
+
   // COUNTS
   int unknowns = 0;
   int failures = 0;
@@ -51,6 +57,9 @@ module reset_tb;
   always #5 clk = ~clk;
 
   initial begin
+    inside_tx   = tx_rise + 2;
+    inside_conv = conv_rise + 5;
+
     // POWER-UP
     // rst_n falls before the first clock edge, so the reset must act without a clock.
     #1 rst_n = 1'b0;
@@ -66,37 +75,38 @@ module reset_tb;
     #3 check_reset("idle after release");
 
     // RESET INSIDE THE SAMPLING PHASE
-    // start is seen at the next edge, which is clock 0; clock 35 has tx high and azo,
-    // azn and rs open. rst_n falls 3 ns after the edge and is checked 1 ns later.
+    // start is seen at the next edge, which is clock 0. Two clocks after tx rises, tx is
+    // high and azo, azn and rs are open. rst_n falls 3 ns after the edge and is checked
+    // 1 ns later.
     cmp = 1'b0;
     start = 1'b1;
     @(posedge clk);
     #3 start = 1'b0;
-    repeat (35) @(posedge clk);
+    repeat (inside_tx) @(posedge clk);
     #3 rst_n = 1'b0;
-    #1 check_reset("reset at clock 35");
+    #1 check_reset($sformatf("reset at clock %0d", inside_tx));
 
     // RESET INSIDE THE CONVERSION
-    // After a clean restart cmp rises between clocks 65 and 66, so the register holds the
-    // count of clock 65 (522) when the reset comes at clock 69 with conv, rr and sr high.
+    // After a clean restart cmp rises one clock after conv, so the register holds that
+    // clock's count (522) when the reset comes four clocks later with conv, rr and sr high.
     @(posedge clk);
     #3 rst_n = 1'b1;
     start = 1'b1;
     @(posedge clk);
     #3 start = 1'b0;
-    repeat (65) @(posedge clk);
+    repeat (conv_rise + 1) @(posedge clk);
     #2 cmp = 1'b1;
-    repeat (4) @(posedge clk);
+    repeat (inside_conv - conv_rise - 1) @(posedge clk);
     #3 if (!(conv === 1'b1 && rr === 1'b1 && sr === 1'b1 && valid === 1'b1 && code === 10'd522)) begin
       failures++;
-      $display("FAIL restart after reset: conv %b rr %b sr %b valid %b code %0d at clock 69, expected 1 1 1 1 522",
-               conv, rr, sr, valid, code);
+      $display("FAIL restart after reset: conv %b rr %b sr %b valid %b code %0d at clock %0d, expected 1 1 1 1 522",
+               conv, rr, sr, valid, code, inside_conv);
     end
     rst_n = 1'b0;
-    #1 check_reset("reset at clock 69");
+    #1 check_reset($sformatf("reset at clock %0d", inside_conv));
 
     repeat (3) @(posedge clk);
-    #3 check_reset("reset held after clock 69");
+    #3 check_reset($sformatf("reset held after clock %0d", inside_conv));
 
     $display("reset_unknowns = %0d", unknowns);
     $display("failures = %0d", failures);

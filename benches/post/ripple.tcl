@@ -1,4 +1,4 @@
-# Trip shift of one mismatch sample under a centred supply ripple and under the counter's droop.
+# Trip shift of one mismatch sample under a centred square and under the counter's droop, on vdd and on vss.
 
 source [file join [file dirname [info script]] runlog.tcl]
 source [file join [file dirname [info script]] trip.tcl]
@@ -18,23 +18,35 @@ proc ripple_worse {clean centred droop lsb_mv} {
 }
 
 # CONVERSIONS
-# 1 clean, 2 centred ripple, 3 droop from the first count.
+# 1 clean, 2 centred on vdd, 3 droop on vdd, 4 centred on vss, 5 droop on vss. The last four
+# run on the window that the bench centred on the clean code, with their own zero count.
 proc ripple_main {} {
     set figures [runlog::figures [file join [runlog::folder] run.log]]
-    lassign [runlog::require $figures zero_count step_mv first_count window_counts lsb_mv] zero step first window lsb
+    lassign [runlog::require $figures zero_count step_mv first_count window_counts lsb_mv \
+        track_zero_count track_window_counts] zero step first window lsb track_zero track_window
     set trips {}
-    foreach index {1 2 3} {
+    foreach index {1 2 3 4 5} {
         lassign [runlog::require $figures code_$index valid_$index] code valid
+        if {$index > 1} {
+            set zero $track_zero
+            set window $track_window
+        }
         lappend trips [trip::offset_mv $code [expr {$valid > 0.6}] $zero $step $first $window]
     }
-    lassign $trips clean centred droop
+    lassign $trips clean centred droop bounce_centred bounce_droop
     lassign [ripple_worse $clean $centred $droop $lsb] worse centred_lsb droop_lsb
+    lassign [ripple_worse $clean $bounce_centred $bounce_droop $lsb] bounce_worse bounce_centred_lsb bounce_droop_lsb
     puts "trip_clean_mv = $clean"
     puts "trip_centred_mv = $centred"
     puts "trip_droop_mv = $droop"
+    puts "trip_bounce_centred_mv = $bounce_centred"
+    puts "trip_bounce_droop_mv = $bounce_droop"
     puts "shift_centred_lsb = $centred_lsb"
     puts "shift_droop_lsb = $droop_lsb"
+    puts "bounce_centred_lsb = $bounce_centred_lsb"
+    puts "bounce_droop_lsb = $bounce_droop_lsb"
     puts "code_shift_lsb = $worse"
+    puts "bounce_shift_lsb = $bounce_worse"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

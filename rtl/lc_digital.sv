@@ -1,6 +1,17 @@
-// Sequencer and column register of one column with plain ports, the top that the flow hardens.
+// Sequencer and column register of one column with plain ports.
 
-module lc_digital (
+module lc_digital #(
+    parameter logic [11:0] AZO_OPEN   = 12'd16,
+    parameter logic [11:0] AZN_OPEN   = 12'd17,
+    parameter logic [11:0] RS_OPEN    = 12'd18,
+    parameter logic [11:0] TX_RISE    = 12'd19,
+    parameter logic [11:0] TX_FALL    = 12'd23,
+    parameter logic [11:0] AZP_OPEN   = 12'd27,
+    parameter logic [11:0] SS_OPEN    = 12'd28,
+    parameter logic [11:0] RAMP_CLOSE = 12'd29,
+    parameter logic [11:0] CONV_RISE  = 12'd43,
+    parameter logic [11:0] TAIL       = 12'd4
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -21,7 +32,18 @@ module lc_digital (
     output logic [9:0]  cnt
 );
 
-  lc_seq sequencer (
+  lc_seq #(
+      .AZO_OPEN   (AZO_OPEN),
+      .AZN_OPEN   (AZN_OPEN),
+      .RS_OPEN    (RS_OPEN),
+      .TX_RISE    (TX_RISE),
+      .TX_FALL    (TX_FALL),
+      .AZP_OPEN   (AZP_OPEN),
+      .SS_OPEN    (SS_OPEN),
+      .RAMP_CLOSE (RAMP_CLOSE),
+      .CONV_RISE  (CONV_RISE),
+      .TAIL       (TAIL)
+  ) sequencer (
       .clk       (clk),
       .rst_n     (rst_n),
       .start     (start),

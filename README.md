@@ -22,7 +22,7 @@ counter, and a column register keeps the count of the first decision.
                     lc_gain2    NMOS pair, weak cross pair, rppd dividers,
                         |        |  40f output storage, azo ties o2p o2n to vb3
                     lc_latch    StrongARM on the falling clock edge, held in
-                             |  precharge while azo is high, SR latch
+                             |  precharge with cmp cleared while conv is low
                              |  cmp
                          lc_reg  stores cnt at the first decision
  lc_bias: 2 uA into a unit diode, filtered to every tail, vcmo, vb2 and vb3
@@ -109,6 +109,7 @@ plots from the last sign-off run) and `make plot-layout` (doc/lc_core.png).
 | ibias | in | bias current, 2 uA sunk |
 | clk | in | 100 MHz counter clock, buffered inside |
 | rs, ss, rr, sr, azp, azn, azo | in | switch controls from lc_seq, high closes, buffered inside |
+| conv | in | compare phase from lc_seq, high lets the latch evaluate, buffered inside |
 | cmp | out | comparator decision, high once the ramp passes the pixel |
 | vddd | supply | kit buffers |
 | vdd, vss | supply | analog blocks and latch |
@@ -117,13 +118,19 @@ plots from the last sign-off run) and `make plot-layout` (doc/lc_core.png).
 
 | clock | event |
 |---|---|
-| reset, idle | rs, ss, azp, azn, azo closed, rr and sr open, asynchronously with rst_n |
-| 0 to 27 | reset level on col, preamplifier offset stored on Caz |
-| 28, 29, 30 | azo, then azn, then rs open |
-| 32 to 40 | tx, the pixel settles to its signal level |
-| 59, 60 | azp, then ss open |
-| 61 | rr and sr close |
-| 64 on | conv, cnt counts down from 1023 minus win_start for win_len counts, holds 4 more |
+| reset, idle | rs, ss, azp, azn, azo closed, rr and sr open, conv low, asynchronously with rst_n |
+| 0 to 15 | reset level on col, preamplifier offset stored on Caz |
+| 16, 17, 18 | azo, then azn, then rs open |
+| 19 to 22 | tx, the pixel settles to its signal level |
+| 27, 28 | azp, then ss open |
+| 29 | rr and sr close, the ramps reach both bottom plates |
+| 43 on | conv, the compare phase: cnt counts down from 1023 minus win_start for win_len counts and holds 4 more, the latch evaluates and the register takes the first decision |
+
+The clocks are parameters of lc_seq (rtl/lc_seq.sv), and the table gives their defaults,
+which every testbench runs (benches/lib/sequence.sp holds the same numbers for the decks).
+The 14 clocks between the ramps' closing and conv are five time constants of the
+preamplifier, so no decision taken while it still settles from the sampling phase can reach
+the register.
 
 ## Layout of the repository
 
@@ -131,9 +138,9 @@ plots from the last sign-off run) and `make plot-layout` (doc/lc_core.png).
 |---|---|
 | cells | one SPICE subcircuit a block, and the column |
 | layout | Magic Tcl script of lc_core, its array's netlist, the plot script |
-| rtl | lc_seq, lc_reg and the cosimulation wrapper |
+| rtl | lc_seq, lc_reg, their plain top lc_digital and the cosimulation wrapper |
 | model | real-number model of the column, its fitting testbench and the linearity record's generator |
-| flow | OpenROAD flow of lc_seq and lc_reg on sg13g2_stdcell |
+| flow | OpenROAD flow of lc_digital on sg13g2_stdcell |
 | benches | testbenches of the rows, block testbenches, the logic testbenches, their Tcl post-processing |
 | signoff | the two configurations, the locked limits and the open items |
 | tests | tests of the post-processing, cases, planted faults |
