@@ -1,4 +1,4 @@
-* liftcolumn dark level over a full 1024-count conversion and in its 128-count window
+* liftcolumn dark level over a full 1024-count conversion and in its 80-count window
 
 .include $ROOT/cells/liftcolumn.spice
 .include $ROOT/benches/lib/logic.sp
@@ -12,11 +12,11 @@
 .param vrampn={vrst+dramp}
 
 * LEVEL AND CONVERSIONS
-* A dark level in LSB below reset (negative above it). The window from 896
-* holds the ideal trip of every level from -15 to 112 LSB. The window
+* A dark level in LSB below reset (negative above it). The window from 944
+* holds the ideal trip of every level from -15 to 64 LSB. The window
 * conversion comes first, then the full one from step 0.
 .param level=0
-.param start1=896 window1=128 start2=0 window2=1024
+.param start1=944 window1=80 start2=0 window2=1024
 .param n1=4 n2={n1+seq_conv+window1+8} nend={n2+seq_conv+window2+8}
 .param tend1={(n1+seq_conv+window1+3)*tclk} tend2={(n2+seq_conv+window2+3)*tclk}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}

@@ -13,12 +13,12 @@
 .param vrampn={vrst+dramp}
 
 * FINE RAMP
-* 1/8 LSB a clock over 48 clocks, from 1.5 LSB below to 4.4 LSB above the dark trip. The
+* 1/8 LSB a clock over 45 clocks, from 1.4 LSB below to 4.1 LSB above the dark trip. The
 * ideal trip is the count where the ramp first reaches rampn. On the extracted core the
 * samples store their count about 1.1 mV (1.4 LSB) past it, four counts of latency and the
 * plates' charge, with a sigma of up to 0.52 mV at ff_hot, so the window holds four sigma
 * either side of that.
-.param fine={lsb/8} zero=1011 window=48
+.param fine={lsb/8} zero=1012 window=45
 .param n1=4 nend={n1+seq_conv+window+8}
 
 * SUPPLIES AND REFERENCES

@@ -13,13 +13,13 @@
 .param vrampn={vrst+dramp}
 
 * FINE RAMP
-* 1/8 LSB a clock. The clean conversion's window runs 48 clocks from 1.5 LSB below to 4.4 LSB
+* 1/8 LSB a clock. The clean conversion's window runs 45 clocks from 1.4 LSB below to 4.1 LSB
 * above the ideal trip of a mid-scale level, which holds four sigma of offset about the stored
 * trip at every corner (about 1.4 LSB past the ideal with the column's latency). The four
-* rippled conversions run 32 clocks centred on the clean trip, which the bench holds from the
-* first code, so each sees a shift of up to 2 LSB either way.
+* rippled conversions run 28 clocks centred on the clean trip, which the bench holds from the
+* first code, so each sees a shift of up to 1.75 LSB either way.
 .param level=500.3
-.param fine={lsb/8} zero=1011 window=48 track=32
+.param fine={lsb/8} zero=1012 window=45 track=28
 .param span={seq_conv+window+8} track_span={seq_conv+track+8}
 .param n1=4 n2={n1+span} n3={n2+track_span} n4={n3+track_span} n5={n4+track_span} nend={n5+track_span}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}

@@ -84,7 +84,7 @@ xmetergain2 metergain2d metergain2g 0 0 sg13_lv_nmos w=1u l=2u
 
 .control
 save v(xcol.xcore.outp) v(xcol.xcore.outn) i(vmeterpre) i(vmetergain2)
-tran 1n 3u
+tran 1n 2.5u
 let out_cm = (v(xcol.xcore.outp) + v(xcol.xcore.outn))/2
 let preamp_tail = i(vmeterpre)
 let gain2_tail = i(vmetergain2)

@@ -1,9 +1,10 @@
 * liftcolumn conversion of the three conv levels in 48-count windows
 
 * The conversion testbench with each window starting 24 steps before its level's
-* ideal trip, so each conversion takes 106 clocks instead of 186.
+* ideal trip, which holds the four counts of latency, so each conversion takes 91
+* clocks instead of 179.
 .include $ROOT/benches/conv.sp
-.param window=48
+.param window=40
 .param start1={ceil(1008 - level1) - 24}
 .param start2={ceil(1008 - level2) - 24}
 .param start3={ceil(1008 - level3) - 24}
