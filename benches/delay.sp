@@ -14,14 +14,15 @@
 
 * RAMPS
 * The first conversion finds this sample's own trip on a ramp of 1/16 LSB a
-* clock, -1.8 to +3.6 LSB about the ideal trip, which holds four sigma of
-* offset at ff_hot either side of the mean trip, about 0.9 LSB past the ideal. The second runs at 1 LSB a
+* clock, -1.8 to +3.6 LSB about the ideal trip after the four clocks that the
+* crossing search skips, which holds four sigma of offset at ff_hot either side
+* of the mean trip, about 0.9 LSB past the ideal. The second runs at 1 LSB a
 * clock, -32 to +15 LSB about the ideal trip, and is timed against the line
 * through its step midpoints. The second stage's output sits at its limit
 * from about 25 LSB below the trip, so the crossing is timed as in a full
 * conversion.
 .param level=500.3
-.param fine={lsb/16} zero1=994 window1=88
+.param fine={lsb/16} zero1=990 window1=92
 .param zero2=991 window2=48
 .param n1=4 n2={n1+seq_conv+window1+8} nend={n2+seq_conv+window2+8}
 .param tswitch={(n2-4)*tclk}

@@ -216,10 +216,12 @@ test delay-deck-fine "slow ramp of 1/16 LSB a clock or slower" -body {
     expr {$division >= 16}
 } -result 1
 
-test delay-deck-first "slow window 3 LSB either side of the ideal trip" -body {
+# Four sigma of the worst corner's offset (2.7 LSB at ff_hot) either side of the mean
+# analog trip, about 0.9 LSB past the ideal, after the four clocks the search skips.
+test delay-deck-first "slow window four sigma either side of the mean trip" -body {
     set zero [dict get $deck zero1]
     set last [expr {1023 - [dict get $deck window1] + 1}]
-    list [expr {1023 - $zero - 4 >= 3 * $division}] [expr {$zero - $last >= 3 * $division}]
+    list [expr {1023 - $zero - 4 >= (2.7 - 0.9) * $division}] [expr {$zero - $last >= (0.9 + 2.7) * $division}]
 } -result {1 1}
 
 test delay-deck-second "1 LSB window from 32 LSB below to 8 LSB above the ideal trip" -body {
