@@ -81,6 +81,10 @@ Pins and supplies
    * - azp, azn, azo
      - in
      - auto-zero switches from lc_seq, high closes
+   * - conv
+     - in
+     - compare phase from lc_seq, the latch evaluates while high and is held
+       in precharge with cmp cleared while low
    * - cmp
      - out
      - decision, high once the ramp passes the pixel
@@ -98,7 +102,9 @@ Every control line and the clock enter through an sg13g2_buf_2 on vddd. vcm and
 ibias are shared by all columns and must be driven through their line
 impedance, with vcm ramped no faster than vdd at power-up.
 
-The logic is delivered as RTL and runs once per column.
+The logic is delivered as RTL (lc_digital, which wires lc_seq and lc_reg) and
+runs once per column. Its phase clocks are parameters of lc_seq, and the
+table under "Conversion" gives their defaults, which every testbench runs.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +140,8 @@ The logic is delivered as RTL and runs once per column.
    * - conv
      - lc_seq
      - out
-     - high while the counter runs and for 4 clocks after
+     - compare phase, high while the counter runs and for 4 clocks after, to
+       the column's conv and to lc_reg
    * - cnt[9:0]
      - lc_seq
      - out
@@ -208,50 +215,57 @@ win_len counts starting win_start steps up the ramp is converted the same way.
    * - start edge
      - cnt = 1023 - win_start
      - window latched, the ramp generator sits at its start level
-   * - 0 to 27
+   * - 0 to 15
      - auto-zero state
      - reset level on col, offsets stored on Caz and on the second stage's outputs
-   * - 28
+   * - 16
      - azo opens
      - stored offsets held
-   * - 29
+   * - 17
      - azn opens
      - reset level sampled on Cr
-   * - 30
+   * - 18
      - rs opens
      - Cr's bottom plate holds the reset level
-   * - 32 to 40
+   * - 19 to 22
      - tx high
      - pixel transfer, col settles to the signal level
-   * - 59
+   * - 27
      - azp opens
      - signal level sampled on Cs
-   * - 60
+   * - 28
      - ss opens
      -
-   * - 61
+   * - 29
      - rr and sr close
      - both ramps reach the bottom plates
-   * - 64
+   * - 43
      - conv rises
-     - cnt counts down one a rising edge, never below 0
-   * - 64 + win_len
+     - compare phase: the latch leaves precharge, cnt counts down one a
+       rising edge, never below 0
+   * - 43 + win_len
      - cnt holds
      -
-   * - 68 + win_len
+   * - 47 + win_len
      - conv falls
-     - lc_reg stores 0 with valid if no decision came
-   * - 69 + win_len
+     - latch held in precharge, cmp cleared, lc_reg stores 0 with valid if no
+       decision came
+   * - 48 + win_len
      - rr and sr open
      -
-   * - 70 + win_len
+   * - 49 + win_len
      - rs, ss, azp, azn, azo close
      - ready for the next start
 
-lc_reg clears when conv rises and stores cnt at the first rising edge inside
-conv that sees cmp high. Later toggles of cmp are ignored. The latch evaluates
-on the falling clock edge, so cmp has half a clock to settle before the count
-is stored.
+The 14 clocks from the ramps' closing to conv are about five time constants of
+the preamplifier, which settles there from the sampling phase. The latch is
+held in precharge with cmp cleared until conv rises, so no decision taken
+before the ramps have settled on the plates can reach the register. lc_reg
+clears when conv rises and stores cnt at the first rising edge inside conv
+that sees cmp high after an edge that saw it low. Later toggles of cmp are
+ignored. The latch evaluates on the falling clock edge, so cmp has half a
+clock to settle before the count is stored. A pixel past the ramp's start
+reads the first count.
 
 Results
 -------

@@ -291,3 +291,14 @@ No full-scale drift in the model
     while the windowed codes that the model is held to see under 0.1 LSB of
     it. The drift stays with the full_scale row on the transistors, and the
     model's full-scale codes stand for a column without drift.
+
+A stale decision stored as the first count
+    With a 40 mV square on vss at ff_hot, one mismatch sample read its 500.3 LSB
+    pixel as 1023. The latch evaluated from azo's opening on, while the
+    preamplifier still followed the sampling phase, and rr and sr closed only
+    three clocks before conv, against a tau1 of 27 ns, so o2p - o2n was still
+    positive at the first count and the register took it as a pixel past the
+    ramp's start. The latch is now held in precharge with cmp cleared while
+    conv is low, conv rises 14 clocks (about five tau1) after the ramps reach
+    both bottom plates, and lc_reg stores a decision only where it saw cmp low
+    at the clock edge before.
