@@ -52,19 +52,23 @@ crossings: logic
 	$(CROSSINGS_SKEW) | tee -a $(RUNS)/crossings_skew.log
 	tclsh benches/post/crossings.tcl benches/crossings.toml doc/crossings.rst $(CROSSING_LOGS)
 
-# A black pixel, a pixel 5 mV above reset and the 40.5 LSB level over a full
-# 1024-count conversion at tt and ff_hot, then the black pixel on eight mismatch
-# samples at ff_hot. The last step writes the logs up as the full-scale note.
-FULLSCALE_LEVELS := signoff sim $(CONFIG) fullscale -j 3 --corner tt,ff_hot --at level=0,-6.4,40.5
+# The full_scale row (a black pixel over a full 1024-count conversion) at every corner, a
+# pixel 5 mV above reset and the 40.5 LSB level at tt and ff_hot, then the black pixel on
+# eight mismatch samples at ff_hot. The row lives in benches/fullscale.toml, outside CI's
+# clock budget. The last step writes the logs up as the full-scale note.
+FULLSCALE_ROW := signoff sim benches/fullscale.toml fullscale -j 3 --corner tt,ss_cold,ff_hot --samples 0
+FULLSCALE_LEVELS := signoff sim $(CONFIG) fullscale -j 3 --corner tt,ff_hot --at level=-6.4,40.5
 FULLSCALE_SAMPLES := signoff sim benches/fullscale.toml fullscale -j 3 --corner ff_hot --samples 8
 
 fullscale: logic
 	mkdir -p $(RUNS)
+	echo '$$ $(FULLSCALE_ROW)' > $(RUNS)/fullscale_row.log
+	$(FULLSCALE_ROW) --out $(RUNS)/fullscale_row | tee -a $(RUNS)/fullscale_row.log
 	echo '$$ $(FULLSCALE_LEVELS)' > $(RUNS)/fullscale_levels.log
 	$(FULLSCALE_LEVELS) --out $(RUNS)/fullscale_levels | tee -a $(RUNS)/fullscale_levels.log
 	echo '$$ $(FULLSCALE_SAMPLES)' > $(RUNS)/fullscale_samples.log
 	$(FULLSCALE_SAMPLES) --out $(RUNS)/fullscale_samples | tee -a $(RUNS)/fullscale_samples.log
-	tclsh benches/post/fullscale_record.tcl doc/fullscale.rst $(RUNS)/fullscale_levels.log $(RUNS)/fullscale_samples.log
+	tclsh benches/post/fullscale_record.tcl doc/fullscale.rst $(RUNS)/fullscale_row.log $(RUNS)/fullscale_levels.log $(RUNS)/fullscale_samples.log
 
 # Ripple with the square's edges and gating delayed 0 to 7.5 ns against the clock's, at
 # ff_hot on eight mismatch samples. tee keeps make going when a sample fails, so that the

@@ -230,30 +230,30 @@ win_len counts starting win_start steps up the ramp is converted the same way.
    * - 19 to 22
      - tx high
      - pixel transfer, col settles to the signal level
-   * - 27
+   * - 39
      - azp opens
      - signal level sampled on Cs
-   * - 28
+   * - 40
      - ss opens
      -
-   * - 29
+   * - 41
      - rr and sr close
      - both ramps reach the bottom plates
-   * - 43
+   * - 55
      - conv rises
      - compare phase: the latch leaves precharge, cnt counts down one a
        rising edge, never below 0
-   * - 43 + win_len
+   * - 55 + win_len
      - cnt holds
      -
-   * - 47 + win_len
+   * - 59 + win_len
      - conv falls
      - latch held in precharge, cmp cleared, lc_reg stores 0 with valid if no
        decision came
-   * - 48 + win_len
+   * - 60 + win_len
      - rr and sr open
      -
-   * - 49 + win_len
+   * - 61 + win_len
      - rs, ss, azp, azn, azo close
      - ready for the next start
 

@@ -26,13 +26,12 @@ signoff/pending.
      - The ramp runs 16 LSB past rampn (pedestal). conv runs 4 clocks past
        the last step, cnt stops at 0, and the register clears when conv rises and
        stores 0 with valid when no decision came.
-     - lc_reg and lc_seq as written. Case testbench case_black
-       (tests/cases/black_conv.sp, make cases), rampn at reset, at tt on the
-       present column with the extracted core: a black pixel read 10, a
-       pixel 5 mV above reset 4 and the 40.5 LSB level 51. The logic
-       testbench's cases (no decision, decision after the last step, cmp high
-       from the first count, no wrap) are not built yet (pending key
-       logic_testbench).
+     - lc_reg and lc_seq as written. The logic testbench
+       (benches/logic/column_tb.sv, logic_bench): no decision, a decision
+       after the last step, cmp high from the first count, no wrap. Case
+       testbench case_black (tests/cases/black_conv.sp, make cases), rampn at
+       reset, at tt with the extracted core: @CASEBLACK@. The full_scale row
+       and make fullscale convert a black pixel over all 1024 counts.
    * - DR2
      - rampn's level, rampp's start, the window's first count and the latch
        edge were left open. Read one way, every code is 0 and a rising-edge
@@ -66,8 +65,8 @@ signoff/pending.
        feedback sign at low frequency and its magnitude crosses 1.
      - tests/cmfb.test: a 60 degree two-pole loop, the same loop inverted, a
        loop below unity everywhere, common mode and tail misses, missing and
-       garbled data. The planted reversed sense is not built yet (pending key
-       fault_cmfb_sense).
+       garbled data. fault_cmfb_sense in signoff/lc_core.toml, a reversed
+       sense pair in the schematic and the layout, caught by cmfb_pm.
    * - DR5
      - Cs against the pair's input capacitance and Caz against the second
        stage's input divide the gain ahead of the second stage to about 10,
@@ -132,9 +131,10 @@ signoff/pending.
      - serious
      - Reset and idle hold rs, ss, azp, azn and azo closed asynchronously with
        rst_n. Testbenches ramp vcm no faster than vdd.
-     - startup testbench with rst_n low and no start (startup). blk_logic
-       checks the five switches closed before the first clock with rst_n low.
-       The Icarus reset test is not built yet (pending key logic_testbench).
+     - startup testbench with rst_n low and no start (startup). The Icarus
+       reset test (benches/logic/reset_tb.sv, logic_reset) checks the five
+       switches closed, conv low and no unknown output, before the first clock
+       and with the clock running.
    * - DR10
      - The plan counted 110 whole-column units of 1.5 us for CI where about 200
        are needed, at 15 to 90 s each.

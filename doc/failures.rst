@@ -239,7 +239,8 @@ Unequal wiring on the top plates
     open, and inn follows it. vss now has a second track there, and another
     beside outp, mirrored. inp and inn carry 18.4 and 18.2 fF, and case_rampn
     gives the same trip (0.98 mV) for rampn 0 and 30 mV above and below the
-    reset level at tt.
+    reset level at tt. The track beside outp later became vdd (see "Ground
+    bounce through the output tracks").
 
 Start-up probe lost on the drawn core
     On the extracted core the start-up deck's operating point failed at every
@@ -302,3 +303,45 @@ A stale decision stored as the first count
     conv is low, conv rises 14 clocks (about five tau1) after the ramps reach
     both bottom plates, and lc_reg stores a decision only where it saw cmp low
     at the clock edge before.
+
+Pixel settling cut short in the shorter sequence
+    The first shorter sequence opened azp 8 clocks after tx. It was checked
+    against the old one on the dark level of the offset testbench at ff_hot,
+    which has no transfer step, and read the same codes. At ss_cold the
+    mid-scale level's 0.39 V step pulled inp 120 mV down through Cs against
+    the on resistance of azp, drove the preamplifier into its clamp, and inp
+    and the floating inn recovered with about tau1: inp was still 2.1 mV low
+    when azp opened, and the clean conversion of the ripple testbench made no
+    decision in its window. azp now opens 20 clocks after tx rises (7.5
+    tau1), and the sequence was checked with a transfer step at ss_cold.
+
+Ground bounce through the output tracks
+    A 40 mV square on vss through 10 Ohm shifted the trip by 1.25 to 1.375 LSB
+    at ff_hot, twice the shift of the same square on vdd. The extraction
+    showed outp with 47.5 fF to vss and 1.0 fF to vdd, and outn with 8.1 fF
+    to vss and 42.2 fF to vdd, because the second vss track ran beside outp
+    as the mirror of vdd beside outn. Any bounce of either rail then reached
+    the preamplifier's outputs as a differential step, about 12 mV peak to
+    peak. Auto-zero stored it at azo's rising edge and the latch read the
+    other half of the square at its falling edge, so the two did not cancel.
+    Splitting vss block by block in a copy of the testbench ranked the core's
+    own vss first. The second track is now vdd, so outp and outn both run
+    beside vdd (41.5 and 42.4 fF to vdd, 7.0 and 7.9 fF to vss), and the
+    centred shift at ff_hot fell to 0.625 LSB on two samples.
+
+Held and floating top plates under ground bounce
+    What is left of the bounce comes from the sampling phase. From rs's
+    opening until rr closes, Cr's bottom plate floats on the T-switch, and
+    inn floats with it, while inp is still held at vcm through azp. The
+    floating pair follows the bounce by about 70% (29 mV peak to peak at
+    ff_hot) through the bottom plate's junctions and gate overlaps, which
+    face vss, while the held plate does not. Its charge is taken when rs
+    opens on a rising edge, in the square's high half, so its mean sits 5.6
+    to 7.3 mV below the held plate for the rest of the float, and the
+    preamplifier is off balance when azp opens. A quarter of an LSB of the
+    remaining shift enters this way, through lc_sample's vss. Holding azn
+    closed until azp opens, so that the reset level is kept on the floating
+    bottom plate alone, removed the asymmetry but moved the offset by several
+    mV through the charge of rs's gate, and the clean trips left the fine
+    windows at ss_cold and ff_hot, so it was dropped. The float stays, and the
+    ground_bounce row shows it within the limit.

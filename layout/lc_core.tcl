@@ -63,9 +63,10 @@ array set track {
     vgl 8 in2p 8 sense 9 in2n 9 cs1 10 cs2 10 c3 10
     azob 11 outn 12 vdd 13 azo 14 vss 15 inn 16 vb2 17
 }
-# vss has a second track, mirrored about the centre line: track 15 gives inn the
-# quiet neighbour that vbn is to inp, and track 4 gives outp the rail that vdd is to outn.
-set vss_second 4
+# Track 15 gives inn the neighbour that vbn is to inp. vdd has a second track, mirrored on
+# track 4, so that outp and outn both run beside vdd. With vss there, outp took 47 fF from vss
+# against outn's 8 fF, and a bounce on either rail reached the outputs as a differential step.
+set vdd_second 4
 # y extent of every net's track, grown as connections are made
 array set span {}
 proc reach {net y} {
@@ -203,9 +204,9 @@ proc tap {kind} {
     set xt [track_x $::track($net)]
     via 1 $xt $y
     via 2 $xt $y
-    if {$net eq "vss"} {
-        via 1 [track_x $::vss_second] $y
-        via 2 [track_x $::vss_second] $y
+    if {$net eq "vdd"} {
+        via 1 [track_x $::vdd_second] $y
+        via 2 [track_x $::vdd_second] $y
     }
     reach $net $y
     set ytop [expr {$y - 0.25 - 0.6}]
@@ -362,8 +363,8 @@ foreach net [array names span] {
     set x [track_x $track($net)]
     rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
 }
-lassign $span(vss) low high
-set x [track_x $vss_second]
+lassign $span(vdd) low high
+set x [track_x $vdd_second]
 rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
 set order 0
 # Inner nets carry the flattened schematic name (xpre_vgl for xpre/vgl; tail is the core's own), so that probes

@@ -6,10 +6,10 @@ module lc_digital #(
     parameter logic [11:0] RS_OPEN    = 12'd18,
     parameter logic [11:0] TX_RISE    = 12'd19,
     parameter logic [11:0] TX_FALL    = 12'd23,
-    parameter logic [11:0] AZP_OPEN   = 12'd27,
-    parameter logic [11:0] SS_OPEN    = 12'd28,
-    parameter logic [11:0] RAMP_CLOSE = 12'd29,
-    parameter logic [11:0] CONV_RISE  = 12'd43,
+    parameter logic [11:0] AZP_OPEN   = 12'd39,
+    parameter logic [11:0] SS_OPEN    = 12'd40,
+    parameter logic [11:0] RAMP_CLOSE = 12'd41,
+    parameter logic [11:0] CONV_RISE  = 12'd55,
     parameter logic [11:0] TAIL       = 12'd4
 ) (
     input  logic        clk,

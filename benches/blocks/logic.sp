@@ -15,10 +15,10 @@ Vstart start 0 PWL(0 0 41n 0 41.1n {vddd} 49n {vddd} 49.1n 0
 
 * COMPARATOR
 * cmp moves 0.3 ns after a falling edge, as the latch does. It is high over clocks 24 to 29,
-* before conv, then rises for good after clock 46 with one drop over clocks 48 and 49.
-* The register must keep the count of clock 46 (1023 - 500 - 3 = 520).
+* before conv, then rises for good after clock 58 with one drop over clocks 60 and 61.
+* The register must keep the count of clock 58 (1023 - 500 - 3 = 520).
 Vcmp cmp 0 PWL(0 0 290.35n 0 290.45n {vddd} 340.35n {vddd} 340.45n 0
-+ 510.35n 0 510.45n {vddd} 530.35n {vddd} 530.45n 0 550.35n 0 550.45n {vddd})
++ 630.35n 0 630.45n {vddd} 650.35n {vddd} 650.45n 0 670.35n 0 670.45n {vddd})
 
 * WINDOW
 * win_start 500 (01 1111 0100), win_len 8
@@ -127,7 +127,7 @@ set nodes = ( azo_b azn_b rs_b tx_b tx_b azp_b ss_b rr_b sr_b
 + conv_b conv_b rr_b sr_b azo_b azn_b rs_b azp_b ss_b valid )
 set directions = ( fall fall fall rise fall fall fall rise rise
 + rise fall fall fall rise rise rise rise rise rise )
-compose expected values 16 17 18 19 23 27 28 29 29 43 55 56 56 57 57 57 57 57 47
+compose expected values 16 17 18 19 23 39 40 41 41 55 67 68 68 69 69 69 69 69 59
 let item = 1
 while item <= length(expected)
   let edge_time = -1
@@ -141,7 +141,7 @@ end
 * COUNTER AND CODE
 * cnt is read 3 ns after an edge. It shows the window's first count from the start
 * and holds its last window count for the 4 clocks after the window.
-compose count_clocks values 42 43 45 50 51 54
+compose count_clocks values 54 55 57 62 63 66
 compose count_expected values 523 523 521 516 516 516
 let item = 0
 while item < length(count_clocks)

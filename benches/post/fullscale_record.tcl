@@ -41,7 +41,7 @@ proc fullscale_record::main {arguments} {
         set handle [open $path]
         set text [read $handle]
         close $handle
-        foreach {- verdict} [regexp -all -inline -line {^row (full_scale_mismatch, .*)$} $text] {
+        foreach {- verdict} [regexp -all -inline -line {^row (full_scale(?:_mismatch)?, .*)$} $text] {
             append spreads "* $verdict\n"
         }
         foreach run [dict get $log runs] {
@@ -75,8 +75,8 @@ layout.
 @TABLE@
 Shifts over 1 LSB: @MISSES@.
 
-The eight mismatch samples of the black pixel at ff_hot, as signoff judged
-them against the 1 LSB of the full_scale row:
+The full_scale row at every corner and the eight mismatch samples of the
+black pixel at ff_hot, as signoff judged them against 1 LSB:
 
 @SPREADS@
 Runs

@@ -122,9 +122,9 @@ plots from the last sign-off run) and `make plot-layout` (doc/lc_core.png).
 | 0 to 15 | reset level on col, preamplifier offset stored on Caz |
 | 16, 17, 18 | azo, then azn, then rs open |
 | 19 to 22 | tx, the pixel settles to its signal level |
-| 27, 28 | azp, then ss open |
-| 29 | rr and sr close, the ramps reach both bottom plates |
-| 43 on | conv, the compare phase: cnt counts down from 1023 minus win_start for win_len counts and holds 4 more, the latch evaluates and the register takes the first decision |
+| 39, 40 | azp, then ss open |
+| 41 | rr and sr close, the ramps reach both bottom plates |
+| 55 on | conv, the compare phase: cnt counts down from 1023 minus win_start for win_len counts and holds 4 more, the latch evaluates and the register takes the first decision |
 
 The clocks are parameters of lc_seq (rtl/lc_seq.sv), and the table gives their defaults,
 which every testbench runs (benches/lib/sequence.sp holds the same numbers for the decks).
