@@ -329,3 +329,144 @@ Review of the plan for the model
        the fit gives.
      - fault_gain2_cross, which must fail model_agreement.
 
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The third landing was read as a designer reads it and run: CI on a clean clone
+with an empty HOME, the main job on another clean clone, and copies of the
+ripple and full-scale testbenches with other stimuli.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV9
+     - A 40 mV square on vss through 10 Ohm at ff_hot made one mismatch
+       sample of eight read its 500.3 LSB pixel as 1023, the first count. The
+       latch evaluated from azo's opening while Cr's bottom plate floated, the
+       bounce set cmp before the conversion, and rr and sr closed only three
+       clocks before conv with tau1 of 27 ns, so lc_reg stored the stale cmp.
+     - serious
+     - A compare phase: the latch is held in precharge with cmp cleared while
+       conv is low (a third input on the cmp gate of its SR latch, and the
+       clock gate on conv instead of azo, both through a kit buffer), conv
+       rises 14 clocks (five tau1) after rr and sr close, and lc_reg stores
+       only a decision that follows an edge with cmp low. Cr keeps floating on
+       the T-switch until azp has opened (DR6, PR6).
+     - ground_bounce, which fails on any first-count code (the post-processing
+       refuses a trip at the window's first count). The logic testbench's
+       cases: cmp high before the compare phase and released, cmp held high
+       into it without a low, and cmp high from the compare phase's first
+       count, which stores the first count. fault_register_last.
+   * - RV10
+     - The same square on vss shifted the trip by 1.25 to 1.375 LSB at ff_hot
+       on the seven samples that converted, twice the shift of the square on
+       vdd in ripple_shift.
+     - serious
+     - The drawn core's second rail track beside outp is vdd instead of vss, so
+       outp and outn both run beside vdd (41.5 and 42.4 fF to vdd, 7.0 and
+       7.9 fF to vss, against 47.5 and 8.1 fF to vss before). The path was
+       found by splitting vss block by block in a copy of the testbench
+       (doc/failures.rst, "Ground bounce through the output tracks"). The
+       float of Cr's bottom plate leaves a smaller term ("Held and floating
+       top plates under ground bounce").
+     - Row ground_bounce of the project's own: the ripple testbench's centred
+       and droop cases on vss through 10 Ohm, 8 samples, every corner, at
+       most 1 LSB. @RV10COVER@
+   * - RV11
+     - With the counter's edges 2.5 ns after the clock's, the centred ripple
+       shifted 0.75 to 0.875 LSB at tt against 0.625 aligned.
+     - moderate
+     - Margin at the worst phase: the ripple testbench takes a delay edge of
+       the square against the clock.
+     - make ripple-phase: ripple_shift's stimulus with edges 0, 2.5, 5 and
+       7.5 ns after the clock's, at ff_hot on 8 samples, written up by the
+       target in doc/ripple_phase.rst. @RV11COVER@
+   * - RV12
+     - make conv stopped on a clean clone, because the layout it simulates was
+       not built.
+     - moderate
+     - make conv depends on make layout.
+     - make conv on a clean clone with an empty HOME. @RV12COVER@
+   * - RV13
+     - Covers named pending keys that no longer existed, the datasheet left
+       out the full-scale record's 2 LSB on 2 of 8 samples at ff_hot, and
+       lc_seq and lc_reg were wired together three times.
+     - minor
+     - Every cover above names what covers it today. One plain top,
+       rtl/lc_digital.sv, which the cosimulation wrapper, the model and the
+       flow instantiate. The datasheet and signoff/pending list every miss.
+     - This table, the datasheet's "What is not met", signoff/pending.
+       ``duplicates`` no longer pairs the three wirings.
+   * - RV14
+     - CI spent 12,100 to 16,300 s of ngspice time, and .ci/run pinned to two
+       cores took 118 minutes against CI's limit of 120.
+     - serious
+     - CI is counted in simulated clocks of the whole column, with a budget of
+       32,000 for all that .ci/run simulates, faults included. The phase clocks
+       became parameters of lc_seq with shorter defaults (conv at clock 43
+       instead of 64, with the compare phase inside), the fine windows hold
+       four sigma of offset about the measured mean, the ripple testbench
+       shares its clean conversion between the vdd and vss cases and centres
+       the windows of its four rippled conversions on the clean trip, and the
+       start-up, full-scale and model runs were shortened.
+     - benches/post/clocks.tcl, which .ci/run prints against the budget, with
+       tests/clocks.test. tests/sequence.test holds the decks' phase clocks to
+       lc_seq's defaults. doc/cpu_time.rst. @RV14COVER@
+
+Review of the plan for clean decisions, digital auto-zero and the whole column
+------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR6
+     - Closing rr on the clock after rs opens puts inn about 17 mV off before
+       azp opens, and moves the trip by about 1 mV with rampn's level. In
+       digital auto-zero Cs's second sample is unbalanced whatever rr does.
+     - serious (fatal at gain 4)
+     - Cr keeps floating on the T-switch until azp has opened, and rr closes
+       with sr after it. The digital auto-zero mode is not built yet.
+     - case_rampn at rampn 0, +-5 and +-30 mV at tt and ss_cold on a 1/32 LSB
+       ramp (make cases). @PR6COVER@ The digital auto-zero cases are listed in
+       signoff/pending (daz).
+   * - PR7
+     - signal count - reference count loses the 16-count pedestal, and a
+       pixel above its reset level wraps to near white.
+     - serious
+     - code = signal count - reference count + 16, saturated at 0 and 1023.
+     - Not built yet (signoff/pending, daz).
+   * - PR8
+     - A reference window around zero misses samples at gain 4 and ff_hot, and
+       a trip in the tail clocks is stored unflagged.
+     - serious
+     - A reference window centred on the measured mean with four sigma and
+       the corner spread, and a flagged code for a reference decision in the
+       tail or none.
+     - Not built yet (signoff/pending, daz).
+   * - PR9
+     - fault_gain2_cross edits only the schematic, so once lc_gain2 is drawn
+       the extracted layout hides it.
+     - serious
+     - The patch changes the layout script alike and rebuilds with make
+       layout.
+     - Not built yet: lc_gain2 has no layout (signoff/pending, leaf_layouts).
+   * - PR10
+     - The planned additions take CI to about 56,000 clocks against a budget
+       that two cores can finish.
+     - serious
+     - Budget in simulated clocks (32,000), share runs between rows, windows
+       from the measured spread, phase clocks as parameters, and rows of the
+       project's own that do not fit moved to recorded make targets.
+     - The clock count that .ci/run prints. @PR10COVER@
