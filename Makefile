@@ -15,6 +15,9 @@ conv: logic layout
 	signoff sim $(CONFIG) conv --corner tt
 
 # RECORDED RUNS OUTSIDE CI
+# Parallel runs of the long records, to suit the machine.
+RECORD_JOBS ?= 3
+
 # Review cases and block testbenches; each log lands in build/runs/.
 RUNS := build/runs
 
@@ -56,9 +59,9 @@ crossings: logic
 # pixel 5 mV above reset and the 40.5 LSB level at tt and ff_hot, then the black pixel on
 # eight mismatch samples at ff_hot. The row lives in benches/fullscale.toml, outside CI's
 # clock budget. The last step writes the logs up as the full-scale note.
-FULLSCALE_ROW := signoff sim benches/fullscale.toml fullscale -j 3 --corner tt,ss_cold,ff_hot --samples 0
-FULLSCALE_LEVELS := signoff sim $(CONFIG) fullscale -j 3 --corner tt,ff_hot --at level=-6.4,40.5
-FULLSCALE_SAMPLES := signoff sim benches/fullscale.toml fullscale -j 3 --corner ff_hot --samples 8
+FULLSCALE_ROW := signoff sim benches/fullscale.toml fullscale -j $(RECORD_JOBS) --corner tt,ss_cold,ff_hot --samples 0
+FULLSCALE_LEVELS := signoff sim $(CONFIG) fullscale -j $(RECORD_JOBS) --corner tt,ff_hot --at level=-6.4,40.5
+FULLSCALE_SAMPLES := signoff sim benches/fullscale.toml fullscale -j $(RECORD_JOBS) --corner ff_hot --samples 8
 
 fullscale: logic
 	mkdir -p $(RUNS)
@@ -73,7 +76,7 @@ fullscale: logic
 # Ripple with the square's edges and gating delayed 0 to 7.5 ns against the clock's, at
 # ff_hot on eight mismatch samples. tee keeps make going when a sample fails, so that the
 # last step still writes the ripple phase note and lists the failure there.
-RIPPLE_PHASE := signoff sim $(CONFIG) ripple -j 3 --corner ff_hot --samples 8 --at edge=0,2.5n,5n,7.5n --out $(RUNS)/ripple_phase
+RIPPLE_PHASE := signoff sim $(CONFIG) ripple -j $(RECORD_JOBS) --corner ff_hot --samples 8 --at edge=0,2.5n,5n,7.5n --out $(RUNS)/ripple_phase
 
 ripple-phase: logic
 	mkdir -p $(RUNS)
