@@ -1,9 +1,91 @@
 CPU time
 ========
 
-The plan counts CI in units of one whole-column transient of 1.5 us and allows
-50 s of one core a unit. Every figure below is ngspice's own analysis time on
-this 8-core machine, one thread a run, for the schematic netlists.
+CI is budgeted in simulated clocks of the whole column (10 ns each): everything
+that .ci/run simulates, the planted faults' reruns included, must stay within
+32,000 clocks, so that a machine with two cores can finish it. After the
+sign-off runs, .ci/run prints the count by testbench from the runs' own logs
+(benches/post/clocks.tcl, which reads the length that every transient deck
+measures with ``.meas tran tran_end_s max time``), with the budget beside it.
+The count is reported and gates nothing, but a run whose length cannot be read
+fails CI.
+
+Clock budget
+------------
+
+The phase clocks are parameters of lc_seq, and every testbench runs their
+defaults (benches/lib/sequence.sp). A conversion takes 55 clocks of sequence
+(auto-zero, sampling, 20 clocks of pixel settling and the 14 clocks of the
+compare phase), its window and 8 clocks of tail and release. The windows hold
+four sigma of the worst corner's offset about the measured mean trip, and the
+ripple testbench centres the windows of its four rippled conversions on its
+clean trip. The budget by testbench, from the decks' parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Rows
+     - Runs
+     - Clocks a run
+     - Clocks
+   * - conv
+     - convert_tt, convert_corners, code_error_tt, code_error, power
+     - 3
+     - 577
+     - 1,731
+   * - offset
+     - offset_sigma, offset_sigma_stretch
+     - 60
+     - 112
+     - 6,720
+   * - ripple
+     - ripple_shift, ground_bounce
+     - 24
+     - 476
+     - 11,424
+   * - delay
+     - delay_spread
+     - 24
+     - 270
+     - 6,480
+   * - startup
+     - startup
+     - 3
+     - 250
+     - 750
+   * - model (block testbenches and the column)
+     - model_agreement
+     - 3
+     - 628
+     - 1,884
+   * - model, rerun by fault_gain2_cross
+     -
+     - 3
+     - 628
+     - 1,884
+   * - total
+     -
+     -
+     -
+     - 30,873
+
+cmfb and noise run no transient, and the logic testbench and the flow run no
+ngspice. The full_scale row (three runs of 1,238 clocks) did not fit beside
+ground_bounce and moved to benches/fullscale.toml, which make fullscale runs.
+Before the compare phase and the bounce cases, the same rows took about 34,000
+clocks.
+
+We kept ngspice's step limit of 0.2 ns (``.tran 0.2n``). A limit of 1 ns gave
+the same code at 15% less time in one offset run, and 2 ns ended runs early
+without a message, and the budget in clocks does not depend on it.
+
+Earlier measurements
+--------------------
+
+The plan first counted CI in units of one whole-column transient of 1.5 us and
+allowed 50 s of one core a unit. Every figure below is ngspice's own analysis
+time on this 8-core machine, one thread a run.
 
 Whole-column unit
 -----------------

@@ -30,8 +30,10 @@ signoff/pending.
        (benches/logic/column_tb.sv, logic_bench): no decision, a decision
        after the last step, cmp high from the first count, no wrap. Case
        testbench case_black (tests/cases/black_conv.sp, make cases), rampn at
-       reset, at tt with the extracted core: @CASEBLACK@. The full_scale row
-       and make fullscale convert a black pixel over all 1024 counts.
+       reset, at tt with the extracted core: a black pixel read 11, a pixel
+       5 mV above reset 4 and the 40.5 LSB level 51, each its ideal code less
+       the fixed delay count of 4. The full_scale row
+       (make fullscale) converts a black pixel over all 1024 counts.
    * - DR2
      - rampn's level, rampp's start, the window's first count and the latch
        edge were left open. Read one way, every code is 0 and a rising-edge
@@ -93,15 +95,12 @@ signoff/pending.
        plate does not see the pixel's transfer. Both top plates open with the
        preamplifier balanced.
      - conv testbench with rampn 20 mV above reset. Case testbench
-       case_rampn (tests/cases/rampn_offset.sp) at dramp of 0, +-5 and
-       +-30 mV, at tt and ss_cold, run by make cases. On the preamplifier with
-       its cross pair, tt without mismatch read 0.586 mV at dramp 0, 20 and
-       30 mV (no shift at the 0.05 mV step), but one mismatch sample moved by
-       2.4 mV between 0 and 20 mV. make cases on the present column with the extracted core
-       moved the trip by +-0.59 mV for dramp of +-30 mV at tt (+0.59 and
-       -0.49 mV at ss_cold) and by one 0.1 mV step for +-5 mV, against
-       0.05 mV, because the drawn inp carries 6 fF more wiring than inn
-       (pending key rampn_sensitivity).
+       case_rampn (tests/cases/rampn_offset.sp, make cases) at dramp of 0,
+       +-5 and +-30 mV, at tt and ss_cold, on a 1/32 LSB (0.024 mV) ramp. On
+       the column with the compare phase and the second vdd track in the
+       drawn core, the trip read 0.684 mV at tt for dramp 0 and +-5 mV, and
+       0.708 and 0.659 mV for +30 and -30 mV, and 0.513, 0.537 and 0.488 mV
+       at ss_cold: at most one 0.024 mV step from dramp 0, against 0.05 mV.
    * - DR7
      - With diode loads the second stage's output common mode falls to 0.3 to
        0.55 V at ss_cold, and the StrongARM needs 4 to 10 ns against a 5 ns half
@@ -120,10 +119,11 @@ signoff/pending.
      - PMOS-only top-plate switches. A leakage budget of 10 pA on inp and inn
        and 45 pA on in2p and in2n at both ends of their excursion.
      - blk_leak (benches/blocks/leak.sp) at ff_hot and ff at 1.08 V, run by
-       make cases: inp and inn 10.5 and 13.6 pA, in2p and in2n under 11 pA, so
-       the inputs miss the plan's 10 pA (pending key input_leakage). The full
-       1024-count conversions at ff_hot are not built yet (pending key
-       full_scale_leakage).
+       make cases: at the excursions of a dark conversion inp and inn leak
+       9.3 and 15.0 pA at 1.32 V, 7.3 and 27.8 pA at 1.08 V, so inn misses
+       the plan's 10 pA (signoff/pending, input_leakage). Its effect over a
+       full conversion is the full_scale row and make fullscale, and the
+       top-plate drift stays open (full_scale_drift).
    * - DR9
      - With every control at 0 through reset, the top plates float near 0 V from
        power-up, the pair and the CMFB are off, and the startup row never sees
@@ -203,8 +203,9 @@ other stimuli. The findings and their covers:
        and input devices of 1 x 0.7 um, whose channel tunnels less into the
        plates while the inp side is off.
      - Row full_scale (fullscale testbench, a black pixel over 1024 counts
-       against its 128-count window, every corner). make fullscale: black,
-       5 mV above reset and 40.5 LSB at tt and ff_hot, and eight mismatch
+       against its 80-count window, every corner), which moved out of CI's
+       clock budget into benches/fullscale.toml. make fullscale runs it,
+       with 5 mV above reset and 40.5 LSB at tt and ff_hot and eight mismatch
        samples at ff_hot, recorded in doc/fullscale.rst. blk_leak at the
        excursions of a dark conversion. The top-plate drift of about 0.7 LSB
        stays open (pending key full_scale_drift).
@@ -377,7 +378,11 @@ ripple and full-scale testbenches with other stimuli.
        top plates under ground bounce").
      - Row ground_bounce of the project's own: the ripple testbench's centred
        and droop cases on vss through 10 Ohm, 8 samples, every corner, at
-       most 1 LSB. @RV10COVER@
+       most 1 LSB. In the sign-off run of the column with the compare phase
+       and the second vdd track, tt and ff_hot read at most @BOUNCE_TT_FF@ LSB,
+       but ss_cold reads 1.125 and 1.375 LSB on samples 5 and 8 (the droop
+       case, vss rising while the counter runs), so the row stays open in
+       signoff/pending with the path still being found.
    * - RV11
      - With the counter's edges 2.5 ns after the clock's, the centred ripple
        shifted 0.75 to 0.875 LSB at tt against 0.625 aligned.
@@ -386,7 +391,10 @@ ripple and full-scale testbenches with other stimuli.
        the square against the clock.
      - make ripple-phase: ripple_shift's stimulus with edges 0, 2.5, 5 and
        7.5 ns after the clock's, at ff_hot on 8 samples, written up by the
-       target in doc/ripple_phase.rst. @RV11COVER@
+       target in doc/ripple_phase.rst. The target was started on the present
+       column and stopped after four runs so that the sign-off run could
+       finish, and it is listed in signoff/pending (ripple_phase) until it
+       is run on the column that meets ground_bounce.
    * - RV12
      - make conv stopped on a clean clone, because the layout it simulates was
        not built.
@@ -439,14 +447,15 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
      - Cr keeps floating on the T-switch until azp has opened, and rr closes
        with sr after it. The digital auto-zero mode is not built yet.
      - case_rampn at rampn 0, +-5 and +-30 mV at tt and ss_cold on a 1/32 LSB
-       ramp (make cases). @PR6COVER@ The digital auto-zero cases are listed in
-       signoff/pending (daz).
+       ramp (make cases): the trip moved by at most one 0.024 mV step (DR6).
+       The digital auto-zero cases are not built yet (signoff/pending,
+       digital_autozero).
    * - PR7
      - signal count - reference count loses the 16-count pedestal, and a
        pixel above its reset level wraps to near white.
      - serious
      - code = signal count - reference count + 16, saturated at 0 and 1023.
-     - Not built yet (signoff/pending, daz).
+     - Not built yet (signoff/pending, digital_autozero).
    * - PR8
      - A reference window around zero misses samples at gain 4 and ff_hot, and
        a trip in the tail clocks is stored unflagged.
@@ -454,7 +463,7 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
      - A reference window centred on the measured mean with four sigma and
        the corner spread, and a flagged code for a reference decision in the
        tail or none.
-     - Not built yet (signoff/pending, daz).
+     - Not built yet (signoff/pending, digital_autozero).
    * - PR9
      - fault_gain2_cross edits only the schematic, so once lc_gain2 is drawn
        the extracted layout hides it.
