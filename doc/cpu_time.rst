@@ -76,9 +76,11 @@ ground_bounce and moved to benches/fullscale.toml, which make fullscale runs.
 Before the compare phase and the bounce cases, the same rows took about 34,000
 clocks.
 
-We kept ngspice's step limit of 0.2 ns (``.tran 0.2n``). A limit of 1 ns gave
-the same code at 15% less time in one offset run, and 2 ns ended runs early
-without a message, and the budget in clocks does not depend on it.
+We kept ngspice's step limit of 0.2 ns (``.tran 0.2n``). In an earlier study
+on one offset run at tt with the extracted core, a limit of 1 ns gave the same
+code in 15% less time and 2 ns ended the run early without a message. The step
+was not studied again on the present decks, and the budget in clocks does not
+depend on it.
 
 Earlier measurements
 --------------------

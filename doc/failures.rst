@@ -345,3 +345,20 @@ Held and floating top plates under ground bounce
     mV through the charge of rs's gate, and the clean trips left the fine
     windows at ss_cold and ff_hot, so it was dropped. The float stays, and the
     ground_bounce row shows it within the limit.
+
+Ground bounce at ss_cold through the ramp gates (open)
+    With the second vdd track in place, the vss droop case still shifted the
+    trip by 1.125 and 1.375 LSB on samples 5 and 8 at ss_cold, and by a
+    different amount on every sample. Bouncing one block's vss at a time did
+    not find one block that carries it, and a DC sweep of the whole column's
+    vss by 40 mV moved outp - outn by under 0.1 mV at the input. In the
+    transient each rising edge of vss kicks inp up by about 16 mV and inn by
+    3 mV, and only the ramp gates hold the plates to their lines. At ss, 1.08
+    V and 0 C the 2u/4u gate on rampp is 21 kOhm at mid-scale (0.53 V), while
+    the one on rampn at 0.92 V is under 1 kOhm, so inp recovers over about
+    1.5 ns and inn almost at once, and inp - inn averages 1 to 1.6 mV off over
+    a clock. Both ramp gates at 6u/12u brought every ss_cold sample to at
+    most 0.875 LSB in runs by hand, but raised samples 1 and 2 from 0.25 to
+    0.875 LSB, which points to a second term of the other sign, and moved the
+    clean trips by one fine step. The change needs the whole sign-off run, the
+    delay nominal and the offset windows again, so it is not taken yet.
