@@ -82,6 +82,57 @@ code in 15% less time and 2 ns ended the run early without a message. The step
 was not studied again on the present decks, and the budget in clocks does not
 depend on it.
 
+Sign-off run with the compare phase
+-----------------------------------
+
+A clean clone of 3931135 with an empty HOME took 81.8 minutes of wall time for
+the whole .ci/run on this 8-core machine (508 minutes of user CPU), with two
+other ngspice runs sharing the machine for most of it. It printed 30,873
+simulated clocks against the budget of 32,000, the same as the table above, and
+this ngspice analysis time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU time (s)
+     - Longest run (s)
+   * - conv
+     - 3
+     - 2282
+     - 782
+   * - offset
+     - 60
+     - 7739
+     - 152
+   * - ripple
+     - 24
+     - 18978
+     - 983
+   * - delay
+     - 24
+     - 4658
+     - 213
+   * - model
+     - 3
+     - 927
+     - 316
+   * - startup
+     - 3
+     - 695
+     - 236
+   * - noise, cmfb
+     - 7
+     - 6
+     - 1
+
+The total is 35,284 s, about 1.1 s a simulated clock with every core busy,
+against 0.37 s a clock in the run with the drawn core alone. The ripple runs
+are the longest, since they carry the start-up tolerances and the vss bounce.
+At that cost two cores would take about 5 hours, so the budget in clocks does
+not yet bring CI within 120 minutes on two cores on this machine.
+
 Earlier measurements
 --------------------
 

@@ -390,6 +390,9 @@ targets of the plan that have no row of their own:
   the 0.4 mV stretch limit (0.280 and 0.233 mV at tt and ss_cold).
   The latch and the second stage over a G of about 10 set it. Three attempts
   are recorded in the failure notes.
+* ``delay_spread`` (stretch): -5.63 ns at ff_hot and +5.48 ns at ss_cold
+  against the typical nominal, outside the -5 to +5 ns stretch limits, on the
+  present sequence. It was -4.0 to +2.0 ns before the compare phase.
 * The stored-node drift over a full conversion: the top plates drift 0.54 mV
   apart (about 0.7 LSB) over a dark conversion at ff_hot against the design
   target of 0.3 LSB, because the input pair's channel tunnels into the plates

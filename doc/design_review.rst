@@ -379,10 +379,14 @@ ripple and full-scale testbenches with other stimuli.
      - Row ground_bounce of the project's own: the ripple testbench's centred
        and droop cases on vss through 10 Ohm, 8 samples, every corner, at
        most 1 LSB. In the sign-off run of the column with the compare phase
-       and the second vdd track, tt and ff_hot read at most @BOUNCE_TT_FF@ LSB,
+       and the second vdd track, tt and ff_hot read at most 0.625 and 0.75 LSB,
        but ss_cold reads 1.125 and 1.375 LSB on samples 5 and 8 (the droop
        case, vss rising while the counter runs), so the row stays open in
-       signoff/pending with the path still being found.
+       signoff/pending. The path there is the ramp gate on rampp, 21 kOhm at
+       mid-scale at ss_cold against under 1 kOhm on rampn (doc/failures.rst,
+       "Ground bounce at ss_cold through the ramp gates").
+       tests/ripple.test: the bounce figure takes conversions 4 and 5 alone,
+       the worse case in both orders, a first-count code fails.
    * - RV11
      - With the counter's edges 2.5 ns after the clock's, the centred ripple
        shifted 0.75 to 0.875 LSB at tt against 0.625 aligned.
@@ -400,7 +404,10 @@ ripple and full-scale testbenches with other stimuli.
        not built.
      - moderate
      - make conv depends on make layout.
-     - make conv on a clean clone with an empty HOME. @RV12COVER@
+     - make conv on a clean clone of the column with the compare phase, with
+       an empty HOME, built the logic and the layout and read 972, 511 and 51
+       at tt (convert_tt and code_error_tt met) in 12 minutes with the machine
+       busy.
    * - RV13
      - Covers named pending keys that no longer existed, the datasheet left
        out the full-scale record's 2 LSB on 2 of 8 samples at ff_hot, and
@@ -425,7 +432,8 @@ ripple and full-scale testbenches with other stimuli.
        start-up, full-scale and model runs were shortened.
      - benches/post/clocks.tcl, which .ci/run prints against the budget, with
        tests/clocks.test. tests/sequence.test holds the decks' phase clocks to
-       lc_seq's defaults. doc/cpu_time.rst. @RV14COVER@
+       lc_seq's defaults. doc/cpu_time.rst. The clean-clone CI run printed
+       30,873 simulated clocks against the budget of 32,000.
 
 Review of the plan for clean decisions, digital auto-zero and the whole column
 ------------------------------------------------------------------------------
@@ -478,4 +486,6 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
      - Budget in simulated clocks (32,000), share runs between rows, windows
        from the measured spread, phase clocks as parameters, and rows of the
        project's own that do not fit moved to recorded make targets.
-     - The clock count that .ci/run prints. @PR10COVER@
+     - The clock count that .ci/run prints (30,873 of 32,000 in the
+       clean-clone run). The full_scale row moved to benches/fullscale.toml,
+       run by make fullscale.

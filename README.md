@@ -40,32 +40,30 @@ code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 11
 lc_core is drawn (layout/lc_core.tcl, doc/lc_core.png) and every row of
 signoff/liftcolumn.toml simulates its extracted netlist with the other blocks
 as schematics. The clean-clone CI run of this design (`.ci/run`) ended with
-SIGNOFF PASS for both configurations and 298 own tests passed. doc/datasheet.rst
-holds every row at every corner, generated from that run by `make datasheet`.
-Its main figures:
+SIGNOFF PASS for signoff/lc_core.toml and SIGNOFF OPEN for
+signoff/liftcolumn.toml, whose one open row is the project's own
+ground_bounce at ss_cold. Its main figures:
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lc_core width, DRC errors (cell, three-column array), LVS | `signoff run signoff/lc_core.toml`, drawn layout | 9.3 um, 0 and 0, match | | |
 | CMFB phase margin, both states | `signoff run signoff/lc_core.toml`, extracted | 69.9 deg | 70.9 deg | 70.0 deg |
 | code error after the fixed delay count of 4 | `signoff run signoff/liftcolumn.toml`, extracted | 1 LSB | 1 LSB | 0 LSB |
-| offset sigma, 20 samples | same run, extracted | 0.303 mV | 0.258 mV | 0.517 mV |
-| ripple code shift, worst of 8 samples | same run, extracted | 0.625 LSB | 0.375 LSB | 0.625 LSB |
-| noise estimate, worse of 27 and 85 C | same run, extracted | 259 uV | 259 uV | |
-| start-up settling | same run, extracted | 1.12 us | 1.17 us | 1.14 us |
-| power | same run, extracted | 80.4 uW | | |
+| offset sigma, 20 samples | same run, extracted | 0.280 mV | 0.233 mV | 0.419 mV |
+| ripple code shift on vdd, worst of 8 samples | same run, extracted | 0.5 LSB | 0.75 LSB | 0.375 LSB |
+| ground bounce code shift on vss, worst of 8 samples | same run, extracted | 0.625 LSB | 1.375 LSB | 0.75 LSB |
+| noise estimate, worse of 27 and 85 C | same run, extracted | 259 uV | 258 uV | |
+| start-up settling | same run, extracted | 1.12 us | 1.16 us | 1.14 us |
+| power | same run, extracted | 79.8 uW | | |
 | model against transistors | same run, model and extracted | 0 LSB | 0 LSB | 0 LSB |
-| black pixel over 1024 counts against its window | same run, extracted | 0 LSB | 0 LSB | 1 LSB |
-| logic testbench failures, unknowns after reset | same run, Icarus | 0, 0 | | |
-| flow violations, setup and hold slack (5% derate) | same run, OpenROAD | 0, 1.16 ns, 0.11 ns | | |
+| simulated clocks of CI, against 32,000 | same runs, benches/post/clocks.tcl | 30,873 | | |
 
-The offset misses the 0.4 mV stretch row at ff_hot, and the top plates still
-drift 0.54 mV apart over a dark conversion at ff_hot against the design target
-of 0.3 LSB. Both stay open in signoff/pending with their causes, and
-doc/failures.rst records the attempts. doc/fullscale.rst, doc/crossings.rst
-and doc/linearity.rst hold the runs outside CI. The noise figure is an
-estimate from .noise, counted twice for auto-zero, plus the sampled kT/C of Cs,
-Cr and Caz, because ngspice has no periodic noise analysis.
+The ground-bounce row misses at ss_cold, and the offset misses the 0.4 mV
+stretch row at ff_hot. Both stay open in signoff/pending with their causes, as
+do the plan's targets that have no row, and doc/failures.rst records the
+attempts. doc/fullscale.rst, doc/crossings.rst and doc/linearity.rst hold runs
+outside CI made on the sequence before the compare phase. The noise figure is
+an estimate from .noise, counted twice for auto-zero, plus the sampled kT/C of
+Cs, Cr and Caz, because ngspice has no periodic noise analysis.
 
 ## Tools
 
@@ -85,15 +83,16 @@ Cr and Caz, because ngspice has no periodic noise analysis.
 
 ```
 make layout      # lc_core and a three-column array from layout/lc_core.tcl, in build/layout
-make conv        # three pixel levels converted at typical, codes printed
+make conv        # the layout and logic, then three pixel levels converted at typical, codes printed
 .ci/run          # what CI runs: builds, signoff run on both configurations, own tests, open items
 ```
 
 `.ci/run` installs any missing Debian package and calls `make ci`. The own
 tests (`make test`) cover the measurement scripts under benches/post and end
 in a line `N passed, N failed`. Longer runs stay outside CI and write their
-records into doc/: `make fullscale` (full 1024-count conversions,
-doc/fullscale.rst), `make crossings` (the crossings of the ranges,
+records into doc/: `make fullscale` (the full_scale row and full 1024-count
+conversions, doc/fullscale.rst), `make ripple-phase` (the ripple and bounce
+cases at four phases of the square against the clock, doc/ripple_phase.rst), `make crossings` (the crossings of the ranges,
 doc/crossings.rst), `make cases` and `make blocks` (review cases and block
 testbenches, logs in build/runs/), `make linearity` (the model over all 1024
 codes, doc/linearity.rst), `make datasheet` (the datasheet's rows table and
