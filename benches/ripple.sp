@@ -5,8 +5,8 @@
 .include $ROOT/benches/lib/sequence.sp
 .include $ROOT/benches/lib/window.sp
 
-* The vss droop at ss_cold stopped one mismatch sample with "timestep too small" at the
-* compare phase's first evaluation. The start-up testbench's current and charge
+* The vss droop at ss_cold stopped one mismatch sample with "timestep too small" nine
+* clocks into its compare phase. The start-up testbench's current and charge
 * tolerances carry it through.
 .option abstol=1e-13 chgtol=1e-16
 
