@@ -7,6 +7,10 @@ that .ci/run simulates, the planted faults' reruns included, must stay within
 sign-off runs, .ci/run prints the count by testbench from the runs' own logs
 (benches/post/clocks.tcl, which reads the length that every transient deck
 measures with ``.meas tran tran_end_s max time``), with the budget beside it.
+Its last line, counted clocks, weighs that count by ngspice's analysis time.
+A testbench whose CPU time a clock is over 1.3 times the offset testbench's
+counts its clocks times that ratio, and every other testbench counts them as
+simulated.
 The count is reported and gates nothing, but a run whose length cannot be read
 fails CI.
 

@@ -45,6 +45,14 @@ test cputime-3 {a run that never ended} -setup {
 } -cleanup {
     removeDirectory cpurun
 } -returnCodes error -match glob -result {*no analysis time*}
+test cputime-6 {garbled analysis time} -setup {
+    set root [makeDirectory cpurun]
+    make_run $root conv tt "Total analysis time (seconds) = 1.5.2"
+} -body {
+    cputime_by_bench $root
+} -cleanup {
+    removeDirectory cpurun
+} -returnCodes error -match glob -result {*gives the analysis time as '1.5.2'}
 test cputime-4 {no runs at all} -body {
     cputime_by_bench /nonexistent
 } -returnCodes error -match glob -result {no run logs*}

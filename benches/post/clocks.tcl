@@ -1,6 +1,10 @@
+source [file join [file dirname [file normalize [info script]]] cputime.tcl]
+
 namespace eval clocks {
     variable period 10e-9
     variable budget 32000
+    variable reference offset
+    variable limit 1.3                  ;# ratio to the reference above which clocks are weighted
 }
 
 proc clocks::read_text {path} {
@@ -75,18 +79,24 @@ proc clocks::run_clocks {folder} {
         }
     }
 
+    # clocks and CPU from the same ngspice logs
     set seconds 0.0
+    set cpu 0.0
     foreach log [clocks::files_below $folder *.log] {
         if {![clocks::is_ngspice $log]} continue
         set deck [file rootname $log].sp
         if {![file exists $deck]} {
             set deck ""
         }
-        foreach length [clocks::lengths $log $deck] {
-            set seconds [expr {$seconds + $length}]
+        set lengths [clocks::lengths $log $deck]
+        set times [analysis_times $log]
+        if {[llength $lengths] && ![llength $times]} {
+            error "$log has transients but no analysis time, so the run did not end"
         }
+        set seconds [tcl::mathop::+ $seconds {*}$lengths]
+        set cpu [tcl::mathop::+ $cpu {*}$times]
     }
-    return [expr {$seconds / $period}]
+    return [list [expr {$seconds / $period}] $cpu]
 }
 
 # ONE OUTPUT FOLDER
@@ -97,15 +107,16 @@ proc clocks::add_runs {totalsName spec label} {
     foreach run [lsort $runs] {
         set key [file tail [file dirname $run]]$label
         if {![dict exists $totals $key]} {
-            dict set totals $key {0 0.0}
+            dict set totals $key {0 0.0 0.0}
         }
-        lassign [dict get $totals $key] count sum
-        dict set totals $key [list [incr count] [expr {$sum + [clocks::run_clocks $run]}]]
+        lassign [dict get $totals $key] count sum cpu
+        lassign [clocks::run_clocks $run] clocks seconds
+        dict set totals $key [list [incr count] [expr {$sum + $clocks}] [expr {$cpu + $seconds}]]
     }
     return [llength $runs]
 }
 
-# {bench {runs clocks}} over the folders, with a fault's rerun as "bench (fault NAME)"
+# {bench {runs clocks cpu_s}} over the folders, with a fault's rerun as "bench (fault NAME)"
 proc clocks::count {folders} {
     set totals {}
     set seen {}
@@ -130,9 +141,45 @@ proc clocks::count {folders} {
         }
     }
     dict for {key row} $totals {
-        dict set totals $key [list [lindex $row 0] [format %.1f [lindex $row 1]]]
+        lassign $row runs sum cpu
+        dict set totals $key [list $runs [format %.1f $sum] [format %.1f $cpu]]
     }
     return $totals
+}
+
+# WEIGHTED COUNT
+# {bench {runs clocks cpu_s s_per_clock ratio counted}} from the count, ratio to the
+# reference testbench's CPU a clock. A testbench without clocks has "-" for both figures.
+proc clocks::weigh {totals} {
+    variable reference
+    variable limit
+    if {![dict exists $totals $reference]} {
+        error "no $reference testbench, so the clocks cannot be weighted by CPU"
+    }
+    lassign [dict get $totals $reference] - clocks cpu
+    if {$clocks <= 0 || $cpu <= 0} {
+        error "$reference has $clocks clocks and $cpu s of CPU, so the clocks cannot be weighted by CPU"
+    }
+    set base [expr {double($cpu) / $clocks}]
+
+    set rows {}
+    dict for {bench row} $totals {
+        lassign $row runs clocks cpu
+        if {$clocks <= 0} {
+            dict set rows $bench [list $runs $clocks $cpu - - $clocks]
+            continue
+        }
+        set each [expr {double($cpu) / $clocks}]
+        set ratio [expr {$each / $base}]
+        # A testbench at exactly the limit can come out just above it after rounding, so the
+        # comparison allows a relative 1e-9 and such a testbench counts as is.
+        set counted $clocks
+        if {$ratio > $limit * (1 + 1e-9)} {
+            set counted [expr {$clocks * $ratio}]
+        }
+        dict set rows $bench [list $runs $clocks $cpu $each $ratio $counted]
+    }
+    return $rows
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -140,15 +187,23 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {![llength $argv]} {
             error "usage: tclsh clocks.tcl FOLDER ..."
         }
-        set totals [clocks::count $argv]
+        set rows [clocks::weigh [clocks::count $argv]]
         set all 0.0
-        puts [format "%-32s %5s %8s" bench runs clocks]
-        dict for {bench row} $totals {
-            lassign $row runs sum
-            puts [format "%-32s %5d %8.0f" $bench $runs $sum]
-            set all [expr {$all + $sum}]
+        set weighted 0.0
+        puts [format "%-32s %5s %8s %8s %11s %6s %8s" bench runs clocks cpu_s s_per_clock ratio counted]
+        dict for {bench row} $rows {
+            lassign $row runs clocks cpu each ratio counted
+            if {$ratio ne "-"} {
+                set each [format %.3f $each]
+                set ratio [format %.2f $ratio]
+            }
+            puts [format "%-32s %5d %8.0f %8.0f %11s %6s %8.0f" $bench $runs $clocks $cpu $each $ratio $counted]
+            set all [expr {$all + $clocks}]
+            set weighted [expr {$weighted + $counted}]
         }
         puts [format "simulated clocks = %.0f of %d" $all $clocks::budget]
+        puts [format "counted clocks = %.0f of %d (testbenches over %.1f times %s's CPU a clock count at that ratio)" \
+            $weighted $clocks::budget $clocks::limit $clocks::reference]
     } message]} {
         puts stderr "clocks: $message"
         exit 1

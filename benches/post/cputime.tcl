@@ -1,5 +1,22 @@
 # CPU time of every ngspice run under a sign-off output folder, summed by testbench.
 
+# Every analysis time that ngspice printed in one log, in seconds
+proc analysis_times {log} {
+    if {![file isfile $log] || [catch {open $log} handle]} {
+        error "cannot read $log"
+    }
+    set text [read $handle]
+    close $handle
+    set times {}
+    foreach {- value} [regexp -all -inline -line {Total analysis time \(seconds\) =[ \t]*(\S*)} $text] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value < 0} {
+            error "$log gives the analysis time as '$value'"
+        }
+        lappend times $value
+    }
+    return $times
+}
+
 # {bench {runs seconds longest}} from the run.log files below folder/spec. A
 # run.log without ngspice's analysis time is an error, because the run did not end.
 proc cputime_by_bench {folder} {
@@ -10,18 +27,11 @@ proc cputime_by_bench {folder} {
     set totals {}
     foreach log [lsort $logs] {
         set bench [file tail [file dirname [file dirname $log]]]
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-        set seconds 0.0
-        set found 0
-        foreach {- value} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
-            set seconds [expr {$seconds + $value}]
-            incr found
-        }
-        if {!$found} {
+        set times [analysis_times $log]
+        if {![llength $times]} {
             error "$log has no analysis time"
         }
+        set seconds [tcl::mathop::+ 0.0 {*}$times]
         if {![dict exists $totals $bench]} {
             dict set totals $bench {0 0.0 0.0}
         }
