@@ -163,6 +163,7 @@ meas tran tck_pos when v(clkl)=$halfv fall=3
 meas tran tcmp_pos when v(cmp)=$halfv rise=1 from=370n to=385n
 let dpos = (tcmp_pos - tck_pos) * 1e9
 echo "dec_pos_ns = $&dpos"
+rusage time
 .endc
 
 .end
