@@ -5,10 +5,11 @@
 .include $ROOT/benches/lib/sequence.sp
 .include $ROOT/benches/lib/window.sp
 
-* The vss droop at ss_cold stopped one mismatch sample with "timestep too small" nine
-* clocks into its compare phase. The start-up testbench's current and charge
-* tolerances carry it through.
-.option abstol=1e-13 chgtol=1e-16
+* Solver aids. A vss droop run at ss_cold stopped with "timestep too small" while the
+* latch resolved, with abstol alone. 1e15 Ohm from every node to ground carries it
+* through, and leaks 1 fA a volt, four decades under the plates' leakage budget.
+* chgtol=1e-16 carried it as well but doubled every run.
+.option abstol=1e-13 rshunt=1e15
 
 .param vddd=1.2
 .param tclk=10n

@@ -16,9 +16,10 @@ xiazn aznb azn vdd vss lc_sample_inv
 * SIGNAL SIDE
 * Bottom-plate gates pass the pixel's 0.1 to 0.9 V, so both halves are needed.
 xss col bots ss ssb vdd vss lc_sample_tg
-* The ramp gates stay on through the conversion, so their thermal noise reaches
-* the trip. They are twice the pixel gates.
-xsr rampp bots sr srb vdd vss lc_sample_tg wn=2u wp=4u
+* The ramp gates stay on through the conversion and hold the bottom plates against
+* ground bounce. At ss, 1.08 V and 0 C a 2u/4u gate is 21 kOhm at mid-scale against
+* under 1 kOhm on rampn, and the plates then recover unequally from each vss edge.
+xsr rampp bots sr srb vdd vss lc_sample_tg wn=6u wp=12u    ; 4.5 kOhm at mid-scale at ss_cold
 
 * RESET SIDE
 * rs is a T-switch. While it is open the middle node is tied to vcm, so the
@@ -26,7 +27,7 @@ xsr rampp bots sr srb vdd vss lc_sample_tg wn=2u wp=4u
 xrs1 col rsmid rs rsb vdd vss lc_sample_tg
 xrs2 rsmid botr rs rsb vdd vss lc_sample_tg
 xrsh rsmid vcm rsb rs vdd vss lc_sample_tg
-xrr rampn botr rr rrb vdd vss lc_sample_tg wn=2u wp=4u
+xrr rampn botr rr rrb vdd vss lc_sample_tg wn=6u wp=12u    ; same as rampp's, equal kicks from vss
 
 * TOP-PLATE SWITCHES
 * PMOS only, because an NMOS half leaks into the floating plate at 85 C when the
