@@ -17,16 +17,19 @@
 .param dramp=0.02
 .param vrampn={vrst+dramp}
 
-* FINE RAMP
-* 1/8 LSB a clock. The clean conversion's window runs 45 clocks from 1.4 LSB below to 4.1 LSB
-* above the ideal trip of a mid-scale level, which holds four sigma of offset about the stored
-* trip at every corner (about 1.4 LSB past the ideal with the column's latency). The four
-* rippled conversions run 28 clocks centred on the clean trip, which the bench holds from the
-* first code, so each sees a shift of up to 1.75 LSB either way.
+* RAMPS
+* Conversion 1 only finds the trip. It runs 20 clocks at 3/8 LSB a clock, from 1.5 LSB below to
+* 5.6 LSB above the ideal trip of a mid-scale level. That holds four sigma of offset about the
+* stored trip at every corner, with room for the steeper ramp's longer lag. Conversions 2 to 6
+* run 22 clocks at 1/8 LSB a clock, centred on that trip, which leaves 1.25 LSB either way of
+* the middle. Conversion 2 is the clean reference for the other four.
 .param level=500.3
-.param fine={lsb/8} zero=1012 window=45 track=28
+.param fine={lsb/8}
+.param coarse=3 zero=1019 window=20
+.param track=22
 .param span={seq_conv+window+8} track_span={seq_conv+track+8}
-.param n1=4 n2={n1+span} n3={n2+track_span} n4={n3+track_span} n5={n4+track_span} nend={n5+track_span}
+.param n1=4 n2={n1+span} n3={n2+track_span} n4={n3+track_span} n5={n4+track_span} n6={n5+track_span}
+.param nend={n6+track_span}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}
 
 * RIPPLE AND BOUNCE
@@ -34,13 +37,13 @@
 * centred square is high in the clock's high half and runs from a few clocks before its
 * conversion to a few clocks before the next, so auto-zero stores part of it. The droop is the
 * counter's own, from the first decrement of cnt on, as the supply collapsing in each high
-* half: vdd falls 40 mV, or vss rises 40 mV. Conversions: 1 clean, 2 centred on vdd, 3 droop
-* on vdd, 4 centred on vss, 5 droop on vss.
+* half: vdd falls 40 mV, or vss rises 40 mV. Conversions: 1 and 2 clean, 3 centred on vdd,
+* 4 droop on vdd, 5 centred on vss, 6 droop on vss.
 .param edge=0
-.param tvdd_centred={(n2-5)*tclk} tvdd_centred_end={(n3-3)*tclk}
-.param tvdd_droop={(n3+seq_conv+1)*tclk} tvdd_droop_end={(n4-3)*tclk}
-.param tvss_centred={(n4-5)*tclk} tvss_centred_end={(n5-3)*tclk}
-.param tvss_droop={(n5+seq_conv+1)*tclk}
+.param tvdd_centred={(n3-5)*tclk} tvdd_centred_end={(n4-3)*tclk}
+.param tvdd_droop={(n4+seq_conv+1)*tclk} tvdd_droop_end={(n5-3)*tclk}
+.param tvss_centred={(n5-5)*tclk} tvss_centred_end={(n6-3)*tclk}
+.param tvss_droop={(n6+seq_conv+1)*tclk}
 
 * SUPPLIES AND REFERENCES
 vsquare square 0 pulse(0 1 {edge} 100p 100p {tclk/2-100p} {tclk})
@@ -68,7 +71,8 @@ vstart start 0 pwl(0 0 {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*t
 + {(n2-0.5)*tclk} 0 {(n2-0.5)*tclk+100p} {vddd} {(n2+0.5)*tclk} {vddd} {(n2+0.5)*tclk+100p} 0
 + {(n3-0.5)*tclk} 0 {(n3-0.5)*tclk+100p} {vddd} {(n3+0.5)*tclk} {vddd} {(n3+0.5)*tclk+100p} 0
 + {(n4-0.5)*tclk} 0 {(n4-0.5)*tclk+100p} {vddd} {(n4+0.5)*tclk} {vddd} {(n4+0.5)*tclk+100p} 0
-+ {(n5-0.5)*tclk} 0 {(n5-0.5)*tclk+100p} {vddd} {(n5+0.5)*tclk} {vddd} {(n5+0.5)*tclk+100p} 0)
++ {(n5-0.5)*tclk} 0 {(n5-0.5)*tclk+100p} {vddd} {(n5+0.5)*tclk} {vddd} {(n5+0.5)*tclk+100p} 0
++ {(n6-0.5)*tclk} 0 {(n6-0.5)*tclk+100p} {vddd} {(n6+0.5)*tclk} {vddd} {(n6+0.5)*tclk+100p} 0)
 
 * WINDOWS
 * Every window starts at count 1023. The length switches to the tracked one after the first
@@ -101,22 +105,28 @@ vpix pix 0 pwl(0 {vrst}
 + {(n2+seq_tx)*tclk} {vrst} {(n2+seq_tx)*tclk+1n} {vrst-level*lsb} {(n3-1)*tclk} {vrst-level*lsb} {(n3-1)*tclk+1n} {vrst}
 + {(n3+seq_tx)*tclk} {vrst} {(n3+seq_tx)*tclk+1n} {vrst-level*lsb} {(n4-1)*tclk} {vrst-level*lsb} {(n4-1)*tclk+1n} {vrst}
 + {(n4+seq_tx)*tclk} {vrst} {(n4+seq_tx)*tclk+1n} {vrst-level*lsb} {(n5-1)*tclk} {vrst-level*lsb} {(n5-1)*tclk+1n} {vrst}
-+ {(n5+seq_tx)*tclk} {vrst} {(n5+seq_tx)*tclk+1n} {vrst-level*lsb})
++ {(n5+seq_tx)*tclk} {vrst} {(n5+seq_tx)*tclk+1n} {vrst-level*lsb} {(n6-1)*tclk} {vrst-level*lsb} {(n6-1)*tclk+1n} {vrst}
++ {(n6+seq_tx)*tclk} {vrst} {(n6+seq_tx)*tclk+1n} {vrst-level*lsb})
 rpix pix col 4k
 ccol col 0 1p
 
 * RAMP
-* The ramp reaches its ideal at count zero. For the tracked conversions the zero count is
-* moved so that the clean code sits in the middle of their window: a switch samples the
-* clean code onto 1 pF half a clock before the second start, and holds it.
-bcentre centre 0 v={1023 - track/2 + zero - v(code)}
+* The ramp reaches its ideal at count zero. From the second start on it steps 1/8 LSB and its
+* zero count is moved so that the clean trip sits in the middle of the tracked window: a switch
+* samples conversion 1's code onto 1 pF half a clock before the second start, and holds it.
+* Conversion 1 stores its trip a few fine steps past the reference's, and the centring takes
+* off lag of them. At tt 8 mismatch samples read 2 to 5 steps past (3.4 on average), well under
+* the 9 that four counts of latency would give on the steeper ramp, so the value is measured.
+.param lag=3
+bcentre centre 0 v={1023 - track/2 + coarse*(zero - v(code)) - lag}
 stracking centre held tracking 0 tracking_switch
 .model tracking_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
 ctracking held 0 1p
 vtracking tracking 0 pwl(0 0 {(n2-1.5)*tclk} 0 {(n2-1.5)*tclk+100p} 1 {(n2-1)*tclk} 1 {(n2-1)*tclk+100p} 0)
 bzero zeroline 0 v={time < (n2-0.5)*tclk ? zero : v(held)}
-brampp rampsrc 0 v={vrampn - level*lsb - fine*((v(cnt0) + 2*v(cnt1) + 4*v(cnt2) + 8*v(cnt3) + 16*v(cnt4)
-+ + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9))/vddd - v(zeroline))}
+bslope slope 0 v={time < (n2-0.5)*tclk ? coarse : 1}
+brampp rampsrc 0 v={vrampn - level*lsb - fine*v(slope)*((v(cnt0) + 2*v(cnt1) + 4*v(cnt2) + 8*v(cnt3)
++ + 16*v(cnt4) + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9))/vddd - v(zeroline))}
 rrampp rampsrc rampp 500
 crampp rampp 0 1p
 vrampn rampnsrc 0 {vrampn}
@@ -141,14 +151,17 @@ bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) +
 .meas tran valid_3 find v(valid) at={(n4-1)*tclk}
 .meas tran code_4 find v(code) at={(n5-1)*tclk}
 .meas tran valid_4 find v(valid) at={(n5-1)*tclk}
-.meas tran code_5 find v(code) at={(nend-1)*tclk}
-.meas tran valid_5 find v(valid) at={(nend-1)*tclk}
+.meas tran code_5 find v(code) at={(n6-1)*tclk}
+.meas tran valid_5 find v(valid) at={(n6-1)*tclk}
+.meas tran code_6 find v(code) at={(nend-1)*tclk}
+.meas tran valid_6 find v(valid) at={(nend-1)*tclk}
 .meas tran zero_count param={zero}
 .meas tran first_count param={1023}
 .meas tran window_counts param={window}
+.meas tran step_mv param={coarse*fine*1e3}
 .meas tran track_zero_count find v(zeroline) at={(nend-1)*tclk}
 .meas tran track_window_counts param={track}
-.meas tran step_mv param={fine*1e3}
+.meas tran track_step_mv param={fine*1e3}
 .meas tran lsb_mv param={lsb*1e3}
 
 * Simulated length, for the count of CI's clocks

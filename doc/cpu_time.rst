@@ -21,9 +21,10 @@ The phase clocks are parameters of lc_seq, and every testbench runs their
 defaults (benches/lib/sequence.sp). A conversion takes 55 clocks of sequence
 (auto-zero, sampling, 20 clocks of pixel settling and the 14 clocks of the
 compare phase), its window and 8 clocks of tail and release. The windows hold
-four sigma of the worst corner's offset about the measured mean trip, and the
-ripple testbench centres the windows of its four rippled conversions on its
-clean trip. The budget by testbench, from the decks' parameters:
+four sigma of the worst corner's offset about the measured mean trip. The
+ripple testbench finds its trip on a coarser ramp first and centres the windows
+of its clean reference and its four rippled conversions on it. The budget by
+testbench, from the decks' parameters:
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +47,8 @@ clean trip. The budget by testbench, from the decks' parameters:
    * - ripple
      - ripple_shift, ground_bounce
      - 24
-     - 476
-     - 11,424
+     - 512
+     - 12,288
    * - delay
      - delay_spread
      - 24
@@ -72,7 +73,7 @@ clean trip. The budget by testbench, from the decks' parameters:
      -
      -
      -
-     - 30,873
+     - 31,737
 
 cmfb and noise run no transient, and the logic testbench and the flow run no
 ngspice. The full_scale row (three runs of 1,238 clocks) did not fit beside
@@ -92,8 +93,9 @@ Sign-off run with the compare phase
 A clean clone of 3931135 with an empty HOME took 81.8 minutes of wall time for
 the whole .ci/run on this 8-core machine (508 minutes of user CPU), with two
 other ngspice runs sharing the machine for most of it. It printed 30,873
-simulated clocks against the budget of 32,000, the same as the table above, and
-this ngspice analysis time:
+simulated clocks against the budget of 32,000, which the table gave before the
+ripple testbench gained its reference conversion (476 clocks a run), and this
+ngspice analysis time:
 
 .. list-table::
    :header-rows: 1

@@ -384,8 +384,9 @@ targets of the plan that have no row of their own:
   the ramp gates, and at ss_cold the one on rampp is 21 kOhm at mid-scale
   against under 1 kOhm on rampn. Wider ramp gates met the row on all eight
   samples at ss_cold in runs by hand, but are not yet taken through the
-  sign-off run. The ripple and bounce shifts also carry a bias of up to
-  0.25 LSB from the ripple testbench's shorter tracked windows.
+  sign-off run. These shifts were measured before the ripple testbench took a
+  clean reference conversion on its tracked window, so they carry a bias of up
+  to 0.25 LSB.
 * ``offset_sigma_stretch``: 0.419 mV at ff_hot over 20 samples against
   the 0.4 mV stretch limit (0.280 and 0.233 mV at tt and ss_cold).
   The latch and the second stage over a G of about 10 set it. Three attempts

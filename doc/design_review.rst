@@ -385,7 +385,7 @@ ripple and full-scale testbenches with other stimuli.
        signoff/pending. The path there is the ramp gate on rampp, 21 kOhm at
        mid-scale at ss_cold against under 1 kOhm on rampn (doc/failures.rst,
        "Ground bounce at ss_cold through the ramp gates").
-       tests/ripple.test: the bounce figure takes conversions 4 and 5 alone,
+       tests/ripple.test: the bounce figure takes conversions 5 and 6 alone,
        the worse case in both orders, a first-count code fails.
    * - RV11
      - With the counter's edges 2.5 ns after the clock's, the centred ripple

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 source [file join [file dirname [info script]] .. benches post ripple.tcl]
 
-# Fine ramp of the testbench: 1/8 LSB, ideal at count 998, 60 counts from 1023.
+# A fine ramp of 1/8 LSB, ideal at count 998, 60 counts from 1023
 set lsb 0.78125
 set step [expr {$lsb/8}]
 
@@ -53,77 +53,93 @@ proc figure {output name} {
     }
     return [format %.3f $value]
 }
-set common "zero_count = 998\nstep_mv = 0.09765625\nfirst_count = 1023\nwindow_counts = 60\nlsb_mv = 0.78125\ntrack_zero_count = 998\ntrack_window_counts = 60"
 
-# Clean at count 990, centred on vdd 8 steps earlier (1 LSB), droop on vdd 3 steps later
-# (0.375 LSB), centred on vss 4 steps later (0.5 LSB), droop on vss 2 steps earlier (0.25 LSB).
-set bounce_quiet "code_4 = 986\nvalid_4 = 1.2\ncode_5 = 992\nvalid_5 = 1.2"
-test ripple-7 {centred worse from a log} -body {
-    lassign [run_with "$common\ncode_1 = 990\nvalid_1 = 1.2\ncode_2 = 998.0001\nvalid_2 = 1.2\ncode_3 = 987\nvalid_3 = 1.2\n$bounce_quiet"] result output
-    list $result [figure $output code_shift_lsb] [figure $output shift_centred_lsb] [figure $output shift_droop_lsb] \
-        [figure $output trip_clean_mv] [figure $output trip_centred_mv] [figure $output trip_droop_mv]
-} -result {0 1.000 1.000 0.375 0.781 0.000 1.074}
-# Clean at count 990, centred 2 steps later (0.25 LSB), droop 6 steps later (0.75 LSB).
-test ripple-8 {droop worse from a log} -body {
-    lassign [run_with "$common\ncode_1 = 990\nvalid_1 = 1.2\ncode_2 = 988\nvalid_2 = 1.2\ncode_3 = 984\nvalid_3 = 1.2\n$bounce_quiet"] result output
-    list $result [figure $output code_shift_lsb] [figure $output shift_centred_lsb] [figure $output shift_droop_lsb]
-} -result {0 0.750 0.250 0.750}
+# code_N and valid_N lines of the conversions, in order, each with a decision
+proc conversions {codes} {
+    set text ""
+    set index 0
+    foreach code $codes {
+        incr index
+        append text "\ncode_$index = $code\nvalid_$index = 1.2"
+    }
+    return $text
+}
 
-# GROUND BOUNCE
-# The bounce figure takes conversions 4 and 5 alone, in both orders of the worse case, and the
-# supply figure never sees them.
-test ripple-15 {bounce centred worse, supply figure untouched} -body {
-    lassign [run_with "$common\ncode_1 = 990\nvalid_1 = 1.2\ncode_2 = 989\nvalid_2 = 1.2\ncode_3 = 991\nvalid_3 = 1.2\ncode_4 = 1000\nvalid_4 = 1.2\ncode_5 = 988\nvalid_5 = 1.2"] result output
-    list $result [figure $output bounce_shift_lsb] [figure $output bounce_centred_lsb] [figure $output bounce_droop_lsb] \
-        [figure $output code_shift_lsb] [figure $output trip_bounce_centred_mv] [figure $output trip_bounce_droop_mv]
-} -result {0 1.250 1.250 0.250 0.125 -0.195 0.977}
-test ripple-16 {bounce droop worse} -body {
-    lassign [run_with "$common\ncode_1 = 990\nvalid_1 = 1.2\ncode_2 = 990\nvalid_2 = 1.2\ncode_3 = 990\nvalid_3 = 1.2\ncode_4 = 991\nvalid_4 = 1.2\ncode_5 = 983\nvalid_5 = 1.2"] result output
-    list $result [figure $output bounce_shift_lsb] [figure $output bounce_centred_lsb] [figure $output bounce_droop_lsb] \
-        [figure $output code_shift_lsb]
-} -result {0 0.875 0.125 0.875 0.000}
-# A bounce conversion that stores the first count is a stale or false decision, never a shift.
-test ripple-17 {a first-count code under bounce fails} -body {
-    run_with "$common\ncode_1 = 990\nvalid_1 = 1.2\ncode_2 = 990\nvalid_2 = 1.2\ncode_3 = 990\nvalid_3 = 1.2\ncode_4 = 1023\nvalid_4 = 1.2\ncode_5 = 990\nvalid_5 = 1.2"
+# The testbench's ramps: conversion 1 at 3/8 LSB over 20 counts with its ideal at 1019, the
+# others at 1/8 LSB over 22 counts. Conversion 1 stores 1015, four coarse steps (1.172 mV), so
+# the bench moves the tracked ideal to 1023 - 11 + 12 - 3 = 1021, and the reference (conversion
+# 2) stores 1012, nine fine steps (0.879 mV).
+set common "zero_count = 1019\nstep_mv = 0.29296875\nfirst_count = 1023\nwindow_counts = 20\nlsb_mv = 0.78125\ntrack_zero_count = 1021\ntrack_step_mv = 0.09765625\ntrack_window_counts = 22"
+set trips {trip_centring_mv trip_clean_mv trip_centred_mv trip_droop_mv trip_bounce_centred_mv trip_bounce_droop_mv}
+set shifts {shift_centred_lsb shift_droop_lsb code_shift_lsb bounce_centred_lsb bounce_droop_lsb bounce_shift_lsb}
+
+# Against the reference at 1012: vdd centred 5 steps later (0.625 LSB), vdd droop 2 earlier
+# (0.25 LSB), vss centred 3 later (0.375 LSB), vss droop 7 earlier (0.875 LSB). Against
+# conversion 1, or on its coarse step, every figure would differ.
+test ripple-7 {known answer: centred worse on vdd, droop worse on vss} -body {
+    lassign [run_with "$common[conversions {1015 1012 1007 1014 1009 1019}]"] result output
+    list $result [lmap name $trips {figure $output $name}] [lmap name $shifts {figure $output $name}]
+} -result {0 {1.172 0.879 1.367 0.684 1.172 0.195} {0.625 0.250 0.625 0.375 0.875 0.875}}
+# vdd centred 2 later (0.25 LSB), vdd droop 9 later (1.125 LSB), vss centred 8 earlier
+# (1 LSB), vss droop 1 later (0.125 LSB)
+test ripple-8 {known answer: droop worse on vdd, centred worse on vss} -body {
+    lassign [run_with "$common[conversions {1015 1012 1010 1003 1020 1011}]"] result output
+    list $result [lmap name $shifts {figure $output $name}]
+} -result {0 {0.250 1.125 1.125 1.000 0.125 1.000}}
+test ripple-9 {shifts follow the reference, not conversion 1} -body {
+    lassign [run_with "$common[conversions {1010 1014 1007 1014 1009 1019}]"] result output
+    list $result [figure $output trip_centring_mv] [figure $output trip_clean_mv] [lmap name $shifts {figure $output $name}]
+} -result {0 2.637 0.684 {0.875 0.000 0.875 0.625 0.625 0.625}}
+
+# WINDOWS
+test ripple-10 {1.25 LSB either way of the tracked window's middle reads} -body {
+    lassign [run_with "$common[conversions {1015 1012 1002 1022 1012 1012}]"] result output
+    list $result [figure $output shift_centred_lsb] [figure $output shift_droop_lsb] [figure $output bounce_shift_lsb]
+} -result {0 1.250 1.250 0.000}
+test ripple-11 {a tracked code past the tracked window fails} -body {
+    run_with "$common[conversions {1015 1012 1012 1012 1012 1001}]"
 } -match glob -result "1 *outside*"
-test ripple-18 {a missing bounce conversion fails} -body {
-    run_with "$common\ncode_1 = 990\nvalid_1 = 1.2\ncode_2 = 990\nvalid_2 = 1.2\ncode_3 = 990\nvalid_3 = 1.2\ncode_4 = 990\nvalid_4 = 1.2"
-} -match glob -result "1 *code_5*"
-
-# TRACKED WINDOW
-# The clean conversion trips at count 990 on a ramp whose ideal is at 1011 (21 steps up). The
-# bench moves the later conversions' ideal to 1023 - 16 + 1011 - 990 = 1028, so the clean trip
-# sits at count 1007 there. Codes 999 and 1015 are 8 steps later and earlier: 1 LSB each way.
-set tracked "zero_count = 1011\nstep_mv = 0.09765625\nfirst_count = 1023\nwindow_counts = 48\nlsb_mv = 0.78125\ntrack_zero_count = 1028\ntrack_window_counts = 32"
-test ripple-19 {tracked conversions take their own zero count} -body {
-    lassign [run_with "$tracked\ncode_1 = 990\nvalid_1 = 1.2\ncode_2 = 999\nvalid_2 = 1.2\ncode_3 = 1007\nvalid_3 = 1.2\ncode_4 = 1015\nvalid_4 = 1.2\ncode_5 = 1007\nvalid_5 = 1.2"] result output
-    list $result [figure $output trip_clean_mv] [figure $output trip_centred_mv] [figure $output shift_centred_lsb] \
-        [figure $output shift_droop_lsb] [figure $output bounce_centred_lsb] [figure $output trip_bounce_centred_mv]
-} -result {0 2.051 2.832 1.000 0.000 1.000 1.270}
-test ripple-20 {a tracked code past its shorter window fails} -body {
-    run_with "$tracked\ncode_1 = 990\nvalid_1 = 1.2\ncode_2 = 991\nvalid_2 = 1.2\ncode_3 = 1007\nvalid_3 = 1.2\ncode_4 = 1007\nvalid_4 = 1.2\ncode_5 = 1007\nvalid_5 = 1.2"
+test ripple-12 {conversion 1 reads its last coarse count} -body {
+    lassign [run_with "$common[conversions {1004 1012 1012 1012 1012 1012}]"] result output
+    list $result [figure $output trip_centring_mv] [figure $output code_shift_lsb]
+} -result {0 4.395 0.000}
+test ripple-13 {conversion 1 past its own window fails} -body {
+    run_with "$common[conversions {1003 1012 1012 1012 1012 1012}]"
 } -match glob -result "1 *outside*"
-test ripple-21 {a missing tracked zero count fails} -body {
-    run_with "zero_count = 1011\nstep_mv = 0.09765625\nfirst_count = 1023\nwindow_counts = 48\nlsb_mv = 0.78125\ntrack_window_counts = 32\ncode_1 = 990\nvalid_1 = 1.2\ncode_2 = 999\nvalid_2 = 1.2\ncode_3 = 1007\nvalid_3 = 1.2\ncode_4 = 1015\nvalid_4 = 1.2\ncode_5 = 1007\nvalid_5 = 1.2"
-} -match glob -result "1 *track_zero_count*"
+
+# NO DECISION
+# lc_reg stores 0 with its flag set when the compare phase ends without a decision, and a
+# decision at the first count is stale. Every conversion must refuse both, and a cleared flag.
+test ripple-14 {a conversion without a decision fails, whichever it is} -body {
+    set results {}
+    foreach index {1 2 3 4 5 6} {
+        foreach {code valid pattern} {0 1.2 *outside* 1023 1.2 *outside* 1012 0 {*no decision*}} {
+            set codes [lreplace {1015 1012 1012 1012 1012 1012} $index-1 $index-1 $code]
+            set text [string map [list "valid_$index = 1.2" "valid_$index = $valid"] "$common[conversions $codes]"]
+            lassign [run_with $text] result output
+            lappend results [expr {$result == 1 && [string match $pattern $output]}]
+        }
+    }
+    lsort -unique $results
+} -result 1
 
 # MISSING AND GARBLED INPUT
-test ripple-9 {a missing droop conversion fails} -body {
-    run_with "$common\ncode_1 = 983\nvalid_1 = 1.2\ncode_2 = 983\nvalid_2 = 1.2\n$bounce_quiet"
-} -match glob -result "1 *code_3*"
-test ripple-10 {a garbled droop code fails} -body {
-    run_with "$common\ncode_1 = 983\nvalid_1 = 1.2\ncode_2 = 983\nvalid_2 = 1.2\ncode_3 = 98x3\nvalid_3 = 1.2\n$bounce_quiet"
-} -match glob -result "1 *code_3*"
-test ripple-11 {a failed measure after a good one voids the figure} -body {
-    run_with "$common\ncode_1 = 983\nvalid_1 = 1.2\ncode_2 = 983\nvalid_2 = 1.2\ncode_3 = 983\ncode_3 = failed\nvalid_3 = 1.2\n$bounce_quiet"
-} -match glob -result "1 *code_3*"
-test ripple-12 {a trip outside the fine ramp fails} -body {
-    run_with "$common\ncode_1 = 983\nvalid_1 = 1.2\ncode_2 = 1023\nvalid_2 = 1.2\ncode_3 = 983\nvalid_3 = 1.2\n$bounce_quiet"
-} -match glob -result "1 *outside*"
-test ripple-13 {no decision in the droop conversion fails} -body {
-    run_with "$common\ncode_1 = 983\nvalid_1 = 1.2\ncode_2 = 983\nvalid_2 = 1.2\ncode_3 = 0\nvalid_3 = 0\n$bounce_quiet"
-} -match glob -result "1 *no decision*"
-test ripple-14 {no log fails} -body {
+test ripple-15 {a missing last conversion fails} -body {
+    run_with "$common[conversions {1015 1012 1012 1012 1012}]"
+} -match glob -result "1 *code_6*"
+test ripple-16 {a garbled droop code fails} -body {
+    run_with [string map {"code_4 = 1012" "code_4 = 10x12"} "$common[conversions {1015 1012 1012 1012 1012 1012}]"]
+} -match glob -result "1 *code_4*"
+test ripple-17 {a failed measure after a good one voids the figure} -body {
+    run_with "$common[conversions {1015 1012 1012 1012 1012 1012}]\ncode_2 = failed"
+} -match glob -result "1 *code_2*"
+test ripple-18 {a missing tracked step fails} -body {
+    run_with "[string map {"track_step_mv = 0.09765625\n" ""} $common][conversions {1015 1012 1012 1012 1012 1012}]"
+} -match glob -result "1 *track_step_mv*"
+test ripple-19 {a missing tracked zero count fails} -body {
+    run_with "[string map {"track_zero_count = 1021\n" ""} $common][conversions {1015 1012 1012 1012 1012 1012}]"
+} -match glob -result "1 *track_zero_count*"
+test ripple-20 {no log fails} -body {
     set folder [makeDirectory ripplerun]
     set ::env(SIGNOFF_DIR) $folder
     set result [catch {exec tclsh benches/post/ripple.tcl 2>@1} output]

@@ -18,24 +18,28 @@ proc ripple_worse {clean centred droop lsb_mv} {
 }
 
 # CONVERSIONS
-# 1 clean, 2 centred on vdd, 3 droop on vdd, 4 centred on vss, 5 droop on vss. The last four
-# run on the window that the bench centred on the clean code, with their own zero count.
+# 1 clean on its own coarse ramp, only to centre the others. 2 clean, 3 centred on vdd, 4 droop
+# on vdd, 5 centred on vss, 6 droop on vss, all on the window and ramp that the bench centred on
+# conversion 1's trip, so every shift is taken against 2.
 proc ripple_main {} {
     set figures [runlog::figures [file join [runlog::folder] run.log]]
     lassign [runlog::require $figures zero_count step_mv first_count window_counts lsb_mv \
-        track_zero_count track_window_counts] zero step first window lsb track_zero track_window
+        track_zero_count track_step_mv track_window_counts] \
+        zero step first window lsb track_zero track_step track_window
     set trips {}
-    foreach index {1 2 3 4 5} {
+    foreach index {1 2 3 4 5 6} {
         lassign [runlog::require $figures code_$index valid_$index] code valid
         if {$index > 1} {
             set zero $track_zero
+            set step $track_step
             set window $track_window
         }
         lappend trips [trip::offset_mv $code [expr {$valid > 0.6}] $zero $step $first $window]
     }
-    lassign $trips clean centred droop bounce_centred bounce_droop
+    lassign $trips centring clean centred droop bounce_centred bounce_droop
     lassign [ripple_worse $clean $centred $droop $lsb] worse centred_lsb droop_lsb
     lassign [ripple_worse $clean $bounce_centred $bounce_droop $lsb] bounce_worse bounce_centred_lsb bounce_droop_lsb
+    puts "trip_centring_mv = $centring"
     puts "trip_clean_mv = $clean"
     puts "trip_centred_mv = $centred"
     puts "trip_droop_mv = $droop"

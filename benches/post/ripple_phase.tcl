@@ -228,8 +228,8 @@ its gating delayed by the testbench parameter edge. The run was:
 It covers corner @CORNER@ on @SAMPLES@ mismatch samples at every edge delay, with
 @VIEW@.
 
-Each shift is the trip of a rippled conversion against the clean conversion of
-the same run, in LSB. In the centred case the square runs about the supply from
+Each shift is the trip of a rippled conversion against a clean conversion on
+the same window of the same run, in LSB. In the centred case the square runs about the supply from
 a few clocks before its conversion, so auto-zero stores part of it, and in the
 droop case the supply falls 40 mV in each high half of the clock from the first
 count on.@BOUNCE@
