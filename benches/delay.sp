@@ -24,7 +24,15 @@
 .param level=500.3
 .param fine={lsb/16} zero1=990 window1=92
 .param zero2=991 window2=48
-.param n1=4 n2={n1+seq_conv+window1+8} nend={n2+seq_conv+window2+8}
+
+* CONVERSION STARTS
+* The second start waits 20 idle clocks. The release at the end of the first conversion kicks
+* the plates and clamps the preamplifier, which then recovers with about 42 ns while it drives
+* Caz. With azo opening 18 clocks after the release, the output was still 7.7 mV off at
+* ss_cold, and the second conversion tripped about 0.45 mV away from the first, which starts
+* from the operating point.
+.param idle=20
+.param n1=4 n2={n1+seq_conv+window1+8+idle} nend={n2+seq_conv+window2+8}
 .param tswitch={(n2-4)*tclk}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}
 
