@@ -17,21 +17,21 @@
 * clock, -1.8 to +3.6 LSB about the ideal trip after the four clocks that the
 * crossing search skips, which holds four sigma of offset at ff_hot either side
 * of the mean trip, about 0.9 LSB past the ideal. The second runs at 1 LSB a
-* clock, -32 to +15 LSB about the ideal trip, and is timed against the line
+* clock, -32 to +11 LSB about the ideal trip, and is timed against the line
 * through its step midpoints. The second stage's output sits at its limit
 * from about 25 LSB below the trip, so the crossing is timed as in a full
 * conversion.
 .param level=500.3
 .param fine={lsb/16} zero1=990 window1=92
-.param zero2=991 window2=48
+.param zero2=991 window2=44
 
 * CONVERSION STARTS
-* The second start waits 20 idle clocks. The release at the end of the first conversion kicks
+* The second start waits 12 idle clocks. The release at the end of the first conversion kicks
 * the plates and clamps the preamplifier, which then recovers with about 42 ns while it drives
 * Caz. With azo opening 18 clocks after the release, the output was still 7.7 mV off at
 * ss_cold, and the second conversion tripped about 0.45 mV away from the first, which starts
-* from the operating point.
-.param idle=20
+* from the operating point. Twelve more clocks leave under 6% of that.
+.param idle=12
 .param n1=4 n2={n1+seq_conv+window1+8+idle} nend={n2+seq_conv+window2+8}
 .param tswitch={(n2-4)*tclk}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}

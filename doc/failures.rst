@@ -346,7 +346,7 @@ Held and floating top plates under ground bounce
     windows at ss_cold and ff_hot, so it was dropped. The float stays, and the
     ground_bounce row shows it within the limit.
 
-Ground bounce at ss_cold through the ramp gates (open)
+Ground bounce at ss_cold through the ramp gates
     With the second vdd track in place, the vss droop case still shifted the
     trip by 1.125 and 1.375 LSB on samples 5 and 8 at ss_cold, and by a
     different amount on every sample. Bouncing one block's vss at a time did
@@ -357,8 +357,68 @@ Ground bounce at ss_cold through the ramp gates (open)
     V and 0 C the 2u/4u gate on rampp is 21 kOhm at mid-scale (0.53 V), while
     the one on rampn at 0.92 V is under 1 kOhm, so inp recovers over about
     1.5 ns and inn almost at once, and inp - inn averages 1 to 1.6 mV off over
-    a clock. Both ramp gates at 6u/12u brought every ss_cold sample to at
-    most 0.875 LSB in runs by hand, but raised samples 1 and 2 from 0.25 to
-    0.875 LSB, which points to a second term of the other sign, and moved the
-    clean trips by one fine step. The change needs the whole sign-off run, the
-    delay nominal and the offset windows again, so it is not taken yet.
+    a clock. The PMOS half's gate is driven from vss and the NMOS half's body
+    is vss, so the bounce also modulates the weak gate's resistance, and the
+    recovery does not cancel between the rising and falling edges.
+
+    Both ramp gates are now 6u/12u (4.5 kOhm at mid-scale at ss_cold). With
+    the old ripple testbench the vss shifts at ss_cold went from -0.125 to
+    -1.375 LSB to +0.125 to +0.875 LSB on the same eight samples, and one
+    sample stopped on the solver (below). On the testbench with its clean
+    reference on the tracked window, ground_bounce reads at most 0.25, 0.25
+    and 0.75 LSB at ss_cold, tt and ff_hot, and ripple_shift at most 0.25,
+    0.25 and 0.375 LSB (signoff sim signoff/liftcolumn.toml ripple --corner
+    ss_cold,tt,ff_hot, 8 samples each, extracted core). The worst case is
+    now the centred square on vss at ff_hot, -0.5 to -0.75 LSB on every
+    sample, which keeps 25% margin against the 30% aimed at.
+
+Ripple run stopped while the latch resolved
+    Without chgtol=1e-16, and with the 6u/12u ramp gates, mismatch sample 8
+    of the ripple testbench at ss_cold stopped with "timestep too small" at
+    4.556 us, 0.94 ns after a falling clock edge in the vss droop conversion.
+    The saved nodes showed the latch resolving normally (a1 at 0.60 V, a2 at
+    0.46 V, o2n 17 mV above o2p), so it was no balance point. The same run
+    went through with chgtol=1e-15 (284 s), chgtol=1e-16 (392 s) or a shunt
+    of 1e15 Ohm from every node to ground (195 s). The deck now carries
+    abstol=1e-13 and rshunt=1e15. The shunt leaks 1 fA a volt, four decades
+    under the top plates' leakage budget of 10 pA.
+
+Ripple shifts biased by the window's start
+    The four rippled conversions ran on 28-count windows centred on the clean
+    trip, while the clean conversion that they were compared with ran on a
+    45-count window that started further below its trip. Without ripple
+    such a tracked conversion read one or two fine counts (0.125 to 0.25
+    LSB) off the clean one, and at ss_cold every vdd shift came out positive
+    (+0.125 to +0.75 LSB). The clean conversion also started from the
+    operating point and the rippled ones two clocks after a release, so the
+    rippled ones carried the release's residue (see "Delay spread from the
+    second conversion's auto-zero"), which fits the size and sign seen at
+    ss_cold. The testbench now runs a short clean conversion
+    to centre the windows, then a clean reference on the same tracked window
+    as the four rippled ones, and takes every shift against that reference.
+    At ss_cold the vdd shifts now lie between -0.25 and +0.125 LSB.
+
+Delay spread from the second conversion's auto-zero
+    With the compare phase the delay testbench read 29.975 ns at tt, and
+    -5.63 and +5.48 ns about it at ff_hot and ss_cold. Its first conversion
+    starts from the operating point. The second started two clocks after the
+    first one's release, which kicks the plates and drives the preamplifier
+    into its clamp (about 0.4 V), and the output recovers with about 42 ns
+    while it drives Caz. azo now opens 18 clocks after the release instead of
+    30, so the output was still 7.7 mV off at ss_cold, 5.2 mV at tt, when
+    Caz stored it, and the second conversion tripped up to 0.45 mV away from
+    the trip that the first found on its fine ramp. The testbench read this
+    as delay (+5.8, +3.8 and +1.5 ns at ss_cold, tt and ff_hot on the
+    nominal, 3.4 to 7.8 ns over four ss_cold samples). Probes on both trees
+    showed the preamplifier's output crossing zero at the same time, with
+    only the crossings at in2 and o2 moved. The second start now waits 12
+    idle clocks, which leaves under 6% of the residue, and the nominal was
+    measured again.
+
+    The residue itself is real. Conversions that start two clocks after the
+    previous release, as rows converted back to back do, store up to about
+    0.45 mV of it at ss_cold, and no row of the specification sees it,
+    because the offset testbench converts once from the operating point. It
+    is listed in signoff/pending (back_to_back_residue). The conv and ripple
+    testbenches run back to back, and their reference conversions carry the
+    same residue as the rippled ones.
