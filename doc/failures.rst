@@ -422,3 +422,30 @@ Delay spread from the second conversion's auto-zero
     is listed in signoff/pending (back_to_back_residue). The conv and ripple
     testbenches run back to back, and their reference conversions carry the
     same residue as the rippled ones.
+
+Ground bounce at a later phase of the clock (open)
+    make ripple-phase runs the ripple testbench at ff_hot on 8 samples with the
+    square's edges 0, 2.5, 5 and 7.5 ns after the clock's (doc/ripple_phase.rst).
+    The supply ripple stays within 0.5 LSB at every phase, but the centred
+    square on vss shifts the trip by up to 0.75, 1.0 and 0.625 LSB at 0, 2.5
+    and 5 ns, and at 7.5 ns seven of eight samples trip more than 1.375 LSB
+    early, so the conversion decides at its tracked window's first count and
+    the run gives no figure. The compare phase held: the latch first evaluated
+    at conv, on a preamplifier whose output had settled off by that much.
+
+    Bouncing one block's vss at a time (sample 1, edge 7.5 ns, in fine counts
+    of 1/8 LSB) gave +6 for lc_core, +2 for lc_sample, +1 each for the buffers
+    and lc_gain2, 0 for lc_latch and -2 for lc_bias. In the extracted core inn
+    runs beside vss (9.50 fF) and vb2 (7.41 fF), while inp runs beside vbc and
+    vbn (7.58 and 7.55 fF) with 1.86 fF to vss, so the totals match but the
+    nets do not. Each plate keeps the bounce's level at the instant its
+    top-plate switch opens, both on rising clock edges, and a 2% difference in
+    their coupling to vss turns the square's level there into an offset.
+    Setting inn's coupling to vss equal to inp's in a copy of the extracted
+    netlist brought the same conversion from beyond 1.375 LSB to 0.5 LSB, and
+    raising inp's to inn's brought it to 0.625 LSB.
+
+    The fix is in the drawn core: inp and inn need the same neighbour nets (a
+    vss track beside inp, mirrored on the one beside inn, and vbc moved), then
+    DRC, LVS, the CMFB margin and every row again. It was not made in this
+    round and stays in signoff/pending (bounce_phase).

@@ -148,24 +148,46 @@ proc linearity::ranges {codes} {
 
 # FULL-SCALE RECORD
 # Window and full codes of the transistors from the table of the full-scale note, by
-# corner and level, for rows named "CORNER level=LEVEL".
+# corner and level, for rows named "CORNER level=LEVEL". The full_scale row's own runs are
+# named "CORNER" alone, with the black level in their level cell, and stand in where no
+# named row gives that level.
 proc linearity::record {path} {
     set lines [split [model::read_text $path] \n]
     set found {}
+    set plain {}
     for {set index 0} {$index < [llength $lines]} {incr index} {
-        if {![regexp {^\s*\* - (\S+) level=(\S+)\s*$} [lindex $lines $index] -> corner level]} continue
+        set named [regexp {^\s*\* - (\S+) level=(\S+)\s*$} [lindex $lines $index] -> corner level]
+        if {!$named && ![regexp {^\s*\* - ([a-z]\w*)\s*$} [lindex $lines $index] -> corner]} continue
+        if {!$named && $corner eq "Run"} continue
         set cells {}
         foreach line [lrange $lines [expr {$index + 1}] [expr {$index + 3}]] {
             if {![regexp {^\s+- (\S+)\s*$} $line -> cell]} {
-                error "$path: row $corner level=$level is cut short"
+                error "$path: row [lindex $lines $index] is cut short"
             }
             lappend cells $cell
         }
-        lassign $cells - window full
+        lassign $cells cell_level window full
+        if {!$named} {
+            set level $cell_level
+        }
+        if {![string is double -strict $level]} {
+            error "$path: row [string trim [lindex $lines $index]] has no level"
+        }
         if {![string is integer -strict $window] || ![string is integer -strict $full]} {
             error "$path: row $corner level=$level has no codes"
         }
-        dict set found $corner [format %g $level] [list $window $full]
+        if {$named} {
+            dict set found $corner [format %g $level] [list $window $full]
+        } elseif {![dict exists $plain $corner [format %g $level]]} {
+            dict set plain $corner [format %g $level] [list $window $full]
+        }
+    }
+    dict for {corner levels} $plain {
+        dict for {level codes} $levels {
+            if {![dict exists $found $corner $level]} {
+                dict set found $corner $level $codes
+            }
+        }
     }
     if {![dict size $found]} {
         error "$path: no full-scale rows"

@@ -37,7 +37,10 @@ vazp azp 0 pwl(0 {vddd} {edge(seq_azp)} {vddd} {edge(seq_azp)+100p} 0)
 vss ss 0 pwl(0 {vddd} {edge(seq_ss)} {vddd} {edge(seq_ss)+100p} 0)
 vrr rr 0 pwl(0 0 {edge(seq_ramp)} 0 {edge(seq_ramp)+100p} {vddd})
 vsr sr 0 pwl(0 0 {edge(seq_ramp)} 0 {edge(seq_ramp)+100p} {vddd})
-vconv conv 0 pwl(0 0 {edge(seq_conv)} 0 {edge(seq_conv)+100p} {vddd})
+* conv stays low, so the latch rests in precharge. With the ramp held at the sampled level
+* its inputs sit near balance, and with the planted hysteretic second stage the first
+* evaluation stopped the run at tt with "timestep too small". Only in2 is measured.
+vconv conv 0 0
 
 * PIXEL
 vpix pix 0 pwl(0 {vrst} {(n0+seq_tx)*tclk} {vrst} {(n0+seq_tx)*tclk+1n} {vrst-level*lsb})

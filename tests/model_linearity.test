@@ -101,7 +101,21 @@ set rows "   * - Run\n     - Level (LSB)\n     - Window code\n     - Full code\n
    * - ff_hot\n     - 0\n     - 9\n     - 11\n"
 test linearity-record-1 {window and full codes by corner and level} {
     linearity::record [note $rows]
-} {tt {0 {10 10}} ff_hot {40.5 {49 51}}}
+} {tt {0 {10 10}} ff_hot {40.5 {49 51} 0 {9 11}}}
+# A named row wins over a plain corner row of the same level, in either order, and the
+# first plain row wins over a later one.
+test linearity-record-plain-1 {named row first} {
+    linearity::record [note "   * - tt level=0\n     - 0\n     - 10\n     - 11\n\n   * - tt\n     - 0\n     - 12\n     - 13\n"]
+} {tt {0 {10 11}}}
+test linearity-record-plain-2 {plain row first} {
+    linearity::record [note "   * - tt\n     - 0\n     - 12\n     - 13\n\n   * - tt level=0\n     - 0\n     - 10\n     - 11\n\n   * - tt\n     - 0\n     - 14\n     - 15\n"]
+} {tt {0 {10 11}}}
+test linearity-record-plain-3 {plain rows, first kept} {
+    linearity::record [note "   * - ff_hot\n     - 0\n     - 11\n     - 12\n\n   * - ff_hot\n     - 0\n     - 14\n     - 15\n"]
+} {ff_hot {0 {11 12}}}
+test linearity-record-plain-4 {plain row with a garbled level} -body {
+    linearity::record [note "   * - ff_hot\n     - dark\n     - 11\n     - 12\n"]
+} -returnCodes error -match glob -result {*no level*}
 test linearity-record-2 {a row cut short} -body {
     linearity::record [note "   * - tt level=0.0\n     - 0\n     - 10\n"]
 } -returnCodes error -match glob -result {*cut short*}
