@@ -52,8 +52,8 @@ testbench, from the decks' parameters:
    * - delay
      - delay_spread
      - 24
-     - 270
-     - 6,480
+     - 278
+     - 6,672
    * - startup
      - startup
      - 3
@@ -73,7 +73,7 @@ testbench, from the decks' parameters:
      -
      -
      -
-     - 31,737
+     - 31,929
 
 cmfb and noise run no transient, and the logic testbench and the flow run no
 ngspice. The full_scale row (three runs of 1,238 clocks) did not fit beside
@@ -86,6 +86,92 @@ on one offset run at tt with the extracted core, a limit of 1 ns gave the same
 code in 15% less time and 2 ns ended the run early without a message. The step
 was not studied again on the present decks, and the budget in clocks does not
 depend on it.
+
+Sign-off run on two cores
+-------------------------
+
+A clean clone of 24145a5 with an empty HOME ran the whole .ci/run pinned to
+cores 0 and 1 (``taskset -c 0,1 bash .ci/run``) in 6,367 s (106 minutes)
+against CI's limit of 120 minutes. Record runs outside CI (the ripple-phase,
+case, full-scale and linearity runs) used the other six cores for most of
+it, so the time is an upper bound for an idle two-core machine. Every row of
+both configurations was met, but the model's rerun under the planted
+second-stage fault stopped at tt with "timestep too small", so the faults
+check and the clock count failed and the run did not pass. The model's shift
+testbench was changed after it (doc/failures.rst). ngspice's analysis time by
+testbench, and the clocks with their cost from the same
+runs (benches/post/clocks.tcl on the run's folders, the failed fault rerun
+left out):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU time (s)
+     - Clocks
+     - s a clock
+     - Ratio to offset
+     - Counted clocks
+   * - conv
+     - 3
+     - 744
+     - 1,731
+     - 0.430
+     - 1.30
+     - 2,256
+   * - offset
+     - 60
+     - 2,215
+     - 6,720
+     - 0.330
+     - 1.00
+     - 6,720
+   * - ripple
+     - 24
+     - 4,660
+     - 12,288
+     - 0.379
+     - 1.15
+     - 12,288
+   * - delay
+     - 24
+     - 2,648
+     - 6,672
+     - 0.397
+     - 1.20
+     - 6,672
+   * - startup
+     - 3
+     - 380
+     - 750
+     - 0.507
+     - 1.54
+     - 1,154
+   * - model
+     - 3
+     - 430
+     - 1,884
+     - 0.228
+     - 0.69
+     - 1,884
+   * - noise, cmfb
+     - 7
+     - 4
+     - 0
+     -
+     -
+     - 0
+
+CI printed 11,277 s of analysis time in all (benches/post/cputime.tcl
+gives the model 625 s from its run logs, where clocks.tcl finds 430 s in the
+ngspice logs below them), against 15,094 s before the ripple
+testbench dropped chgtol=1e-16. With the fault's model rerun (1,884 clocks at
+the model's cost) the decks come to 31,929 simulated clocks and about 32,860
+counted clocks. conv (just over 1.3 times offset's cost a clock) and start-up
+(which keeps abstol=1e-13 and chgtol=1e-16) count at their ratios, so the
+counted clocks miss the budget of 32,000 by about 860 (signoff/pending,
+ci_two_cores).
 
 Sign-off run with the compare phase
 -----------------------------------

@@ -281,14 +281,12 @@ nothing, and rows marked own are the project's own, beyond the specification.
 
 Notes on the rows:
 
-* The results are from CI's sign-off run of commit 9a3a01e (``.ci/run`` on a
-  clean clone, which calls ``signoff run signoff/lc_core.toml`` and ``signoff
-  run signoff/liftcolumn.toml``), both at SIGNOFF PASS. Later commits changed
-  documents, the datasheet's scripts with their test, the Makefile's
-  datasheet target and the pending list. A larger latch input pair was tried
-  after it and taken back (see the failure notes), so the circuits are those
-  of that run. The column's rows simulate the
-  extracted lc_core with the other blocks from their schematics.
+* The rows table and plots are from CI's sign-off run of commit 9a3a01e,
+  before the compare phase, and were not made again (signoff/pending,
+  datasheet_rows). The present column's figures, from a clean-clone
+  ``.ci/run`` of commit 24145a5, are in the README's results table. The
+  column's rows simulate the extracted lc_core with the other blocks from
+  their schematics.
 * ``model_agreement`` is the worst difference between the real-number model,
   fitted at the corner from the block testbenches, and the transistors on the
   same three levels. The model itself is described in the note "Linearity of
@@ -366,51 +364,54 @@ sampled difference. The total is the root sum of three terms:
 * kT/C of Caz with the second stage's input, divided by the gain ahead of it.
 
 The capacitances are read from the netlist by AC injection, so the extracted
-core's wiring is counted. The pixel's own noise is excluded. In the sign-off
-run the estimate is 259.1 uV at tt and 258.5 uV at ss_cold (each the worse of
-27 and 85 C), of which the sampled kT/C of Cs and Cr is the largest term.
+core's wiring is counted. The pixel's own noise is excluded. In the
+clean-clone sign-off run of commit 24145a5 the estimate is 257.4 uV at tt and
+252.5 uV at ss_cold (each the worse of 27 and 85 C), of which the sampled kT/C
+of Cs and Cr is the largest term.
 
 What is not met
 ---------------
 
-Every row of the specification is met in the sign-off run. The open items in
-signoff/pending are a row of the project's own, the stretch row, and design
-targets of the plan that have no row of their own:
+Every row of the specification and the project's ground_bounce row are met in
+the sign-off run. The open items in signoff/pending are the offset stretch
+row, design targets of the plan that have no row of their own, and two
+findings beyond the rows:
 
-* ``ground_bounce`` (the project's own row): a 40 mV square on vss through
-  10 Ohm shifts the trip by at most 0.625 LSB at tt and 0.75 LSB at ff_hot, but
-  by 1.125 and 1.375 LSB on two of eight samples at ss_cold, in the counter's
-  droop case, against 1 LSB. The bounce kicked onto the plates decays through
-  the ramp gates, and at ss_cold the one on rampp is 21 kOhm at mid-scale
-  against under 1 kOhm on rampn. Wider ramp gates met the row on all eight
-  samples at ss_cold in runs by hand, but are not yet taken through the
-  sign-off run. These shifts were measured before the ripple testbench took a
-  clean reference conversion on its tracked window, so they carry a bias of up
-  to 0.25 LSB.
-* ``offset_sigma_stretch``: 0.419 mV at ff_hot over 20 samples against
-  the 0.4 mV stretch limit (0.280 and 0.233 mV at tt and ss_cold).
+* ``offset_sigma_stretch``: 0.415 mV at ff_hot over 20 samples against
+  the 0.4 mV stretch limit (0.257 and 0.248 mV at tt and ss_cold).
   The latch and the second stage over a G of about 10 set it. Three attempts
   are recorded in the failure notes.
-* ``delay_spread`` (stretch): -5.63 ns at ff_hot and +5.48 ns at ss_cold
-  against the typical nominal, outside the -5 to +5 ns stretch limits, on the
-  present sequence. It was -4.0 to +2.0 ns before the compare phase.
+* Ground bounce at other phases of the clock: with the square's edges 7.5 ns
+  after the clock's, seven of eight samples at ff_hot trip more than 1.375
+  LSB early under the centred square on vss, and at 2.5 ns the worst sample
+  reads 1.0 LSB (note "Ripple phase"). Supply ripple stays within 0.5 LSB at
+  every phase. The drawn core's top-plate tracks couple inn to vss by 9.5 fF
+  and inp by 1.9 fF, and each plate keeps the bounce's level at the instant
+  its switch opens. The layout fix is not made yet.
+* Back-to-back conversions: a conversion started two clocks after the
+  previous one's release stores the preamplifier's recovery from the
+  release's clamp on Caz, up to about 0.45 mV at ss_cold. Twelve idle clocks
+  between the release and the next start leave under 6% of it.
 * The stored-node drift over a full conversion: the top plates drift 0.54 mV
   apart (about 0.7 LSB) over a dark conversion at ff_hot against the design
   target of 0.3 LSB, because the input pair's channel tunnels into the plates
   only while on, and the signal side sits 0.66 V low and off for
-  microseconds. In the last full-scale record, on the sequence before the
-  compare phase, the black pixel read 1 count early over 1024 counts at
-  ff_hot, the pixel 5 mV above reset 2 counts early, and two of eight
-  mismatch samples of the black pixel at ff_hot read 2 counts early, against
-  the project's own 1 LSB. Three attempts are recorded in the failure notes.
-  The top plates' leakage at the start of a dark conversion (up to 27.8 pA on
-  inn at ff, 1.08 V, 85 C) misses the plan's 10 pA.
+  microseconds. In the full-scale record on the present column, a black pixel reads
+  11 over 1024 counts against 11 in its window at tt and ss_cold and 12
+  against 11 at ff_hot, but six of eight mismatch samples of it at ff_hot
+  read 2 counts early, against the project's own 1 LSB. The full conversion
+  there follows the window conversion two clocks after its release, so it
+  also carries the release residue, and the two terms were not separated. Three attempts are recorded in the
+  failure notes. The top plates' leakage at the start of a dark conversion
+  (up to 27.8 pA on inn at ff, 1.08 V, 85 C) misses the plan's 10 pA.
 * The plan's gain ahead of the second stage (G of 20, about 10 to 11 here),
   the preamplifier's time constant (6 to 10 ns planned, about 27 ns here) and
   the second stage's gain through its storage (4.73 at ff_hot against 5).
-* The records of full-scale conversions, of the ripple's phase against the
-  clock, of the crossings and of the model's linearity are not yet written
-  on the present sequence.
+* The crossings record on the present column is incomplete. conv converted
+  the three levels within 1 LSB at ss and ff at 1.08 V and 85 C and at fs
+  and sf, but the second-stage block testbench stopped with "timestep too
+  small" at fs, so the note "Crossings of the ranges" lists that run as
+  stopped.
 
 Records outside the sign-off
 ----------------------------

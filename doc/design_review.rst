@@ -30,9 +30,10 @@ signoff/pending.
        (benches/logic/column_tb.sv, logic_bench): no decision, a decision
        after the last step, cmp high from the first count, no wrap. Case
        testbench case_black (tests/cases/black_conv.sp, make cases), rampn at
-       reset, at tt with the extracted core: a black pixel read 11, a pixel
-       5 mV above reset 4 and the 40.5 LSB level 51, each its ideal code less
-       the fixed delay count of 4. The full_scale row
+       reset, at tt with the extracted core and the 6u/12u ramp gates: a
+       black pixel read 11, a pixel 5 mV above reset 5 and the 40.5 LSB level
+       52, against ideal codes less the fixed delay count of 11, 4 and 51. The
+       full_scale row
        (make fullscale) converts a black pixel over all 1024 counts.
    * - DR2
      - rampn's level, rampp's start, the window's first count and the latch
@@ -96,11 +97,13 @@ signoff/pending.
        preamplifier balanced.
      - conv testbench with rampn 20 mV above reset. Case testbench
        case_rampn (tests/cases/rampn_offset.sp, make cases) at dramp of 0,
-       +-5 and +-30 mV, at tt and ss_cold, on a 1/32 LSB (0.024 mV) ramp. On
-       the column with the compare phase and the second vdd track in the
-       drawn core, the trip read 0.684 mV at tt for dramp 0 and +-5 mV, and
-       0.708 and 0.659 mV for +30 and -30 mV, and 0.513, 0.537 and 0.488 mV
-       at ss_cold: at most one 0.024 mV step from dramp 0, against 0.05 mV.
+       +-5 and +-30 mV, at tt and ss_cold, on a 1/32 LSB (0.024 mV) ramp. With
+       the 6u/12u ramp gates the trip read 0.610 mV at tt for dramp 0 and
+       +5 mV, 0.586 mV for -5 mV, and 0.635 and 0.562 mV for +30 and -30 mV,
+       and at ss_cold 0.439 mV for dramp 0 and +-5 mV, 0.464 and 0.415 mV for
+       +30 and -30 mV: at most two 0.024 mV steps (0.049 mV) from dramp 0, at
+       tt for -30 mV, against 0.05 mV. With the 2u/4u gates it was at most
+       one step.
    * - DR7
      - With diode loads the second stage's output common mode falls to 0.3 to
        0.55 V at ss_cold, and the StrongARM needs 4 to 10 ns against a 5 ns half
@@ -378,13 +381,14 @@ ripple and full-scale testbenches with other stimuli.
        top plates under ground bounce").
      - Row ground_bounce of the project's own: the ripple testbench's centred
        and droop cases on vss through 10 Ohm, 8 samples, every corner, at
-       most 1 LSB. In the sign-off run of the column with the compare phase
-       and the second vdd track, tt and ff_hot read at most 0.625 and 0.75 LSB,
-       but ss_cold reads 1.125 and 1.375 LSB on samples 5 and 8 (the droop
-       case, vss rising while the counter runs), so the row stays open in
-       signoff/pending. The path there is the ramp gate on rampp, 21 kOhm at
-       mid-scale at ss_cold against under 1 kOhm on rampn (doc/failures.rst,
-       "Ground bounce at ss_cold through the ramp gates").
+       most 1 LSB. With the second vdd track alone, ss_cold read 1.125 and
+       1.375 LSB on samples 5 and 8 (the droop case), through the ramp gate
+       on rampp, 21 kOhm at mid-scale at ss_cold against under 1 kOhm on
+       rampn. Both ramp gates are now 6u/12u (doc/failures.rst, "Ground
+       bounce at ss_cold through the ramp gates"). In the clean-clone CI run
+       of 24145a5 the row read at most 0.25, 0.25 and 0.75 LSB at tt, ss_cold
+       and ff_hot, with no first-count code. At other phases of the square it
+       is not met yet (RV11).
        tests/ripple.test: the bounce figure takes conversions 5 and 6 alone,
        the worse case in both orders, a first-count code fails.
    * - RV11
@@ -395,19 +399,25 @@ ripple and full-scale testbenches with other stimuli.
        the square against the clock.
      - make ripple-phase: ripple_shift's stimulus with edges 0, 2.5, 5 and
        7.5 ns after the clock's, at ff_hot on 8 samples, written up by the
-       target in doc/ripple_phase.rst. The target was started on the present
-       column and stopped after four runs so that the sign-off run could
-       finish, and it is listed in signoff/pending (ripple_phase) until it
-       is run on the column that meets ground_bounce.
+       target in doc/ripple_phase.rst. On the column with the 6u/12u ramp gates
+       ripple_shift reads at most 0.375, 0.5 and 0.375 LSB at edges of 0,
+       2.5 and 5 ns, and 0.375 LSB at 7.5 ns on the one sample that gave a
+       figure (the other seven runs' vdd codes lie within 0.5 LSB of their
+       references). The bounce cases on vss read 0.75, 1.0 and
+       0.625 LSB at 0, 2.5 and 5 ns, and at 7.5 ns seven of eight samples
+       trip more than 1.375 LSB early, so those runs give no figure. The
+       path is the drawn core's top-plate tracks (doc/failures.rst, "Ground
+       bounce at a later phase of the clock"), open in signoff/pending
+       (bounce_phase).
    * - RV12
      - make conv stopped on a clean clone, because the layout it simulates was
        not built.
      - moderate
      - make conv depends on make layout.
-     - make conv on a clean clone of the column with the compare phase, with
-       an empty HOME, built the logic and the layout and read 972, 511 and 51
-       at tt (convert_tt and code_error_tt met) in 12 minutes with the machine
-       busy.
+     - make conv on a clean clone of the column with the 6u/12u ramp gates
+       (commit 24145a5), with an empty HOME, built the logic and the layout and
+       read 972, 511 and 51 at tt (convert_tt and code_error_tt met) in 7
+       minutes with the machine busy.
    * - RV13
      - Covers named pending keys that no longer existed, the datasheet left
        out the full-scale record's 2 LSB on 2 of 8 samples at ff_hot, and
@@ -432,8 +442,9 @@ ripple and full-scale testbenches with other stimuli.
        start-up, full-scale and model runs were shortened.
      - benches/post/clocks.tcl, which .ci/run prints against the budget, with
        tests/clocks.test. tests/sequence.test holds the decks' phase clocks to
-       lc_seq's defaults. doc/cpu_time.rst. The clean-clone CI run printed
-       30,873 simulated clocks against the budget of 32,000.
+       lc_seq's defaults. doc/cpu_time.rst. The clean-clone CI run of that
+       column printed 30,873 simulated clocks against the budget of 32,000,
+       and the present decks give 31,929 (RV15).
 
 Review of the plan for clean decisions, digital auto-zero and the whole column
 ------------------------------------------------------------------------------
@@ -455,7 +466,8 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
      - Cr keeps floating on the T-switch until azp has opened, and rr closes
        with sr after it. The digital auto-zero mode is not built yet.
      - case_rampn at rampn 0, +-5 and +-30 mV at tt and ss_cold on a 1/32 LSB
-       ramp (make cases): the trip moved by at most one 0.024 mV step (DR6).
+       ramp (make cases): the trip moved by at most two 0.024 mV steps
+       (0.049 mV, DR6).
        The digital auto-zero cases are not built yet (signoff/pending,
        digital_autozero).
    * - PR7
@@ -486,6 +498,74 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
      - Budget in simulated clocks (32,000), share runs between rows, windows
        from the measured spread, phase clocks as parameters, and rows of the
        project's own that do not fit moved to recorded make targets.
-     - The clock count that .ci/run prints (30,873 of 32,000 in the
-       clean-clone run). The full_scale row moved to benches/fullscale.toml,
+     - The clock count that .ci/run prints (31,929 simulated of 32,000 on the
+       present decks, about 32,860 counted, RV15). The full_scale row moved to benches/fullscale.toml,
        run by make fullscale.
+
+Review of the compare phase, the ground-bounce row and CI in clocks
+-------------------------------------------------------------------
+
+The column with the compare phase, one logic top, the ground_bounce row and CI
+counted in clocks was read and run: CI on a clean clone on eight cores and
+pinned to two, the ripple testbench at ss_cold with its tolerance options
+changed, and held-out copies of the conv testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV15
+     - CI did not fit two cores. .ci/run pinned to two cores took 125 minutes
+       against CI's limit of 120 while it printed 30,873 clocks of 32,000,
+       because the ripple testbench spent 0.81 s of CPU a clock against 0.32 s
+       for the offset testbench.
+     - serious
+     - The ripple testbench lost its costly tolerance option (RV16). The clock
+       count now also prints every testbench's CPU a clock and its ratio to the
+       offset testbench's, and a testbench above 1.3 times offset's counts its
+       clocks at that ratio.
+     - benches/post/clocks.tcl with tests/clocks.test (a known answer, the
+       1.3 boundary from both sides, both orders, a missing or garbled
+       analysis time and a missing offset testbench fail). A clean clone of
+       24145a5 pinned to cores 0 and 1 ran the whole .ci/run in 106 minutes
+       (6,367 s), with record runs outside CI on the other six cores
+       (doc/cpu_time.rst). Its own fault rerun stopped on the solver, so the
+       run failed. The decks give 31,929 simulated clocks, and the counted
+       clocks come to about 32,860, because conv (1.30 times offset's CPU a
+       clock) and start-up (1.54) count at their ratios (signoff/pending,
+       ci_two_cores).
+   * - RV16
+     - ``.option abstol=1e-13 chgtol=1e-16`` in the ripple testbench made
+       every ripple run 2.3 times longer for the same shifts.
+     - serious
+     - chgtol is dropped. abstol=1e-13 stays, and a 1e15 Ohm shunt from every
+       node to ground carries the one run that stopped without chgtol
+       (doc/failures.rst, "Ripple run stopped while the latch resolved").
+     - The ripple testbench at ss_cold, tt and ff_hot on 8 samples each,
+       run once with ``abstol=1e-13 rshunt=1e15`` and once with ``abstol=1e-13
+       chgtol=1e-16`` on the final column (signoff sim signoff/liftcolumn.toml
+       ripple): all 96 signed shifts agree within one fine step (0.125 LSB),
+       17 of them differ by one step, and a run takes 178 s against 411 s on
+       average. ripple_shift and ground_bounce in the sign-off run.
+   * - RV17
+     - The delay stretch row missed (-5.63 ns at ff_hot, +5.48 ns at
+       ss_cold) after the compare phase, with no explanation.
+     - moderate (stretch row)
+     - The cause is the second conversion's auto-zero. It starts two clocks
+       after the first conversion's release, which clamps the preamplifier,
+       and azo now opens 18 clocks after that instead of 30, so Caz stores up
+       to 7.7 mV of the output's recovery and the timed conversion trips up
+       to 0.45 mV away from the trip found by the first, which the row read
+       as delay (doc/failures.rst, "Delay spread from the second
+       conversion's auto-zero"). The timed conversion now starts after 12
+       idle clocks. The residue is real for conversions run back to back
+       and is listed in signoff/pending (back_to_back_residue).
+     - delay_spread on 8 samples at each corner (signoff sim
+       signoff/liftcolumn.toml delay): -2.04 to +2.25 ns about the nominal of
+       26.097 ns, measured again at tt with the wider ramp gates. The
+       clean-clone CI run read the same (stretch row met).

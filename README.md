@@ -39,31 +39,39 @@ code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 11
 
 lc_core is drawn (layout/lc_core.tcl, doc/lc_core.png) and every row of
 signoff/liftcolumn.toml simulates its extracted netlist with the other blocks
-as schematics. The clean-clone CI run of this design (`.ci/run`) ended with
-SIGNOFF PASS for signoff/lc_core.toml and SIGNOFF OPEN for
-signoff/liftcolumn.toml, whose one open row is the project's own
-ground_bounce at ss_cold. Its main figures:
+as schematics. In a clean-clone `.ci/run` of commit 24145a5 pinned to two
+cores, every row of both configurations was met (SIGNOFF PASS for
+signoff/lc_core.toml, 18 of 18 rows of signoff/liftcolumn.toml), but the
+planted second-stage fault stopped its model rerun at tt with "timestep too
+small" instead of moving model_agreement, so that run ended SIGNOFF FAIL on
+its faults check. The model's shift testbench now holds the latch in
+precharge, and the fault is caught at tt and ss_cold (3 LSB) in
+`signoff sim` runs of a patched copy. Main figures of that run:
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | CMFB phase margin, both states | `signoff run signoff/lc_core.toml`, extracted | 69.9 deg | 70.9 deg | 70.0 deg |
-| code error after the fixed delay count of 4 | `signoff run signoff/liftcolumn.toml`, extracted | 1 LSB | 1 LSB | 0 LSB |
-| offset sigma, 20 samples | same run, extracted | 0.280 mV | 0.233 mV | 0.419 mV |
-| ripple code shift on vdd, worst of 8 samples | same run, extracted | 0.5 LSB | 0.75 LSB | 0.375 LSB |
-| ground bounce code shift on vss, worst of 8 samples | same run, extracted | 0.625 LSB | 1.375 LSB | 0.75 LSB |
-| noise estimate, worse of 27 and 85 C | same run, extracted | 259 uV | 258 uV | |
+| code error after the fixed delay count of 4 | `signoff run signoff/liftcolumn.toml`, extracted | 1 LSB | 1 LSB | 1 LSB |
+| offset sigma, 20 samples | same run, extracted | 0.257 mV | 0.248 mV | 0.415 mV |
+| ripple code shift on vdd, worst of 8 samples | same run, extracted | 0.25 LSB | 0.25 LSB | 0.375 LSB |
+| ground bounce code shift on vss, worst of 8 samples | same run, extracted | 0.25 LSB | 0.25 LSB | 0.75 LSB |
+| delay against the nominal of 26.097 ns, 8 samples | same run, extracted | -1.53 to +0.52 ns | -1.51 to +2.25 ns | -2.04 to +1.41 ns |
+| noise estimate, worse of 27 and 85 C | same run, extracted | 257 uV | 253 uV | |
 | start-up settling | same run, extracted | 1.12 us | 1.16 us | 1.14 us |
 | power | same run, extracted | 79.8 uW | | |
-| model against transistors | same run, model and extracted | 0 LSB | 0 LSB | 0 LSB |
-| simulated clocks of CI, against 32,000 | same runs, benches/post/clocks.tcl | 30,873 | | |
+| model against transistors | same run, model and extracted | 0 LSB | 1 LSB | 1 LSB |
+| simulated clocks of CI, against 32,000 | decks' lengths, benches/post/clocks.tcl | 31,929 | | |
 
-The ground-bounce row misses at ss_cold, and the offset misses the 0.4 mV
-stretch row at ff_hot. Both stay open in signoff/pending with their causes, as
-do the plan's targets that have no row, and doc/failures.rst records the
-attempts. doc/fullscale.rst, doc/crossings.rst and doc/linearity.rst hold runs
-outside CI made on the sequence before the compare phase. The noise figure is
-an estimate from .noise, counted twice for auto-zero, plus the sampled kT/C of
-Cs, Cr and Caz, because ngspice has no periodic noise analysis.
+The offset misses the 0.4 mV stretch row at ff_hot. Ground bounce is met
+with the square's edges on the clock's, but with them 7.5 ns later seven of
+eight samples at ff_hot trip more than 1.375 LSB early (doc/ripple_phase.rst),
+through the drawn core's top-plate tracks. These, a residue that conversions
+run back to back store, the plan's targets that have no row, and the CI time
+are open in signoff/pending with their causes, and doc/failures.rst records
+the attempts. doc/fullscale.rst, doc/linearity.rst and doc/ripple_phase.rst
+hold runs outside CI on the present column. The noise figure is an estimate
+from .noise, counted twice for auto-zero, plus the sampled kT/C of Cs, Cr and
+Caz, because ngspice has no periodic noise analysis.
 
 ## Tools
 
