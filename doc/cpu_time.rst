@@ -173,6 +173,19 @@ counted clocks. conv (just over 1.3 times offset's cost a clock) and start-up
 counted clocks miss the budget of 32,000 by about 860 (signoff/pending,
 ci_two_cores).
 
+Sign-off run on eight cores
+---------------------------
+
+After the model's shift testbench was changed, a clean clone of 53a772a with
+an empty HOME ran the whole .ci/run on all eight cores in 1,700 s (28
+minutes), with no other runs on the machine: SIGNOFF PASS on both
+configurations, 388 passed and 0 failed. It printed 10,780 s of analysis time
+and 31,929 simulated clocks of 32,000. Every testbench stayed under 1.3 times
+offset's CPU a clock (conv 1.11, start-up 1.24, ripple 1.02), so the counted
+clocks were 31,929 as well. The ratios of conv and start-up move with the
+machine's load, which is why the loaded two-core run above counted them over
+the limit.
+
 Sign-off run with the compare phase
 -----------------------------------
 

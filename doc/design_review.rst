@@ -538,7 +538,8 @@ changed, and held-out copies of the conv testbench.
        run failed. The decks give 31,929 simulated clocks, and the counted
        clocks come to about 32,860, because conv (1.30 times offset's CPU a
        clock) and start-up (1.54) count at their ratios (signoff/pending,
-       ci_two_cores).
+       ci_two_cores). After the fix, the clean-clone run of 53a772a on eight
+       cores passed in 28 minutes with 31,929 simulated and counted clocks.
    * - RV16
      - ``.option abstol=1e-13 chgtol=1e-16`` in the ripple testbench made
        every ripple run 2.3 times longer for the same shifts.

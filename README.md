@@ -45,8 +45,11 @@ signoff/lc_core.toml, 18 of 18 rows of signoff/liftcolumn.toml), but the
 planted second-stage fault stopped its model rerun at tt with "timestep too
 small" instead of moving model_agreement, so that run ended SIGNOFF FAIL on
 its faults check. The model's shift testbench now holds the latch in
-precharge, and the fault is caught at tt and ss_cold (3 LSB) in
-`signoff sim` runs of a patched copy. Main figures of that run:
+precharge. A clean-clone `.ci/run` of commit 53a772a on all eight cores then
+ended with SIGNOFF PASS for both configurations, every planted fault caught,
+388 passed and 0 failed, in 28 minutes, with 31,929 simulated clocks of
+32,000 (also 31,929 counted). Its worst figures of every row are the same as
+the two-core run's. Main figures:
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
