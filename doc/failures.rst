@@ -423,6 +423,17 @@ Delay spread from the second conversion's auto-zero
     testbenches run back to back, and their reference conversions carry the
     same residue as the rippled ones.
 
+Planted second-stage fault stopped the model's shift testbench
+    In the two-core CI run with the 6u/12u ramp gates, the model testbench's
+    rerun under the planted second-stage fault stopped at tt with "timestep
+    too small" at 595 ns, the first falling clock edge after conv rose, so
+    model_agreement gave no figure and the fault counted as not caught. The
+    shift testbench holds the ramp at the sampled level, so the latch
+    evaluated inputs near balance behind the hysteretic second stage. That
+    testbench measures in2 alone, and now keeps conv low, so the latch rests
+    in precharge. The fault then read 3 LSB at tt and ss_cold, and the
+    eight-core CI run caught it.
+
 Ground bounce at a later phase of the clock (open)
     make ripple-phase runs the ripple testbench at ff_hot on 8 samples with the
     square's edges 0, 2.5, 5 and 7.5 ns after the clock's (doc/ripple_phase.rst).
