@@ -118,6 +118,8 @@ ccol col 0 1p
 * Conversion 1 stores its trip a few fine steps past the reference's, and the centring takes
 * off lag of them. At tt 8 mismatch samples read 2 to 5 steps past (3.4 on average), well under
 * the 9 that four counts of latency would give on the steeper ramp, so the value is measured.
+* With it the reference read 1009 to 1014 against the window's middle of 1012 on 8 samples at
+* each of tt, ss_cold and ff_hot.
 .param lag=3
 bcentre centre 0 v={1023 - track/2 + coarse*(zero - v(code)) - lag}
 stracking centre held tracking 0 tracking_switch
