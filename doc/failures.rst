@@ -460,3 +460,31 @@ Ground bounce at a later phase of the clock (open)
     vss track beside inp, mirrored on the one beside inn, and vbc moved), then
     DRC, LVS, the CMFB margin and every row again. It was not made in this
     round and stays in signoff/pending (bounce_phase).
+
+Second-stage testbench stopped at fs (open)
+    blk_back stopped with "timestep too small" at fs, 1.2 V, 27 C in its
+    offset run, on node o2p at 360.1 ns (signoff sim benches/crossings.toml
+    blk_back --corner fs, schematics). That instant is the end of a falling
+    edge of the running clock. The latch sits in precharge with o2p 44 mV
+    below o2n, and the second stage is static, so no input is held at the
+    latch's balance point. The stop needs both the deck's chgtol=1e-16 and
+    the 1 MH inductors on o2p and o2n, and it moves with the step control:
+
+    - with a 0.2 ns print step it stopped at 420.1 ns on vazo#branch, and
+      with chgtol alone at 1235 ns
+    - with the running clock starting at 25 ns, so that the edges at 10 and
+      20 ns no longer evaluate balanced inputs, the run went through, but
+      with a 0.2 ns print step it stopped at 1610 ns on o2n
+    - abstol alone, 1e3 or 1e9 H in place of 1e6 H, or 1e12 Ohm in place of
+      the inductors let the run go through
+
+    Neither option that carried fs kept the figures. With abstol alone the
+    slow ramp flipped one clock earlier at tt (offset_in2_mv 0.086 to -0.016,
+    kick_dm_mv 12.5 to 9.9). With rshunt=1e15 added to the present options,
+    every figure at tt, ss_cold and ff_hot held except offset_o2_mv (0.598 to
+    0.580 at tt, 0.294 to 0.311 at ff_hot) and kick_dm_mv (up to 1.7%), and
+    the run then stopped at sf at 745 ns on vazo#branch. The deck is
+    unchanged. The stops gather on the floating storage nodes and their
+    switch, which take a kick of about 125 mV from the latch at every edge,
+    so the step control seems to fail on those floating nodes at the tight
+    charge tolerance. No cause in a cell was shown.
