@@ -476,7 +476,8 @@ Second-stage testbench stopped at fs (open)
       20 ns no longer evaluate balanced inputs, the run went through, but
       with a 0.2 ns print step it stopped at 1610 ns on o2n
     - abstol alone, 1e3 or 1e9 H in place of 1e6 H, or 1e12 Ohm in place of
-      the inductors let the run go through
+      the inductors let the offset run go through (the offset run alone, on
+      the deck of the failed run)
 
     Neither option that carried fs kept the figures. With abstol alone the
     slow ramp flipped one clock earlier at tt (offset_in2_mv 0.086 to -0.016,
