@@ -19,7 +19,7 @@
 * plates' charge, with a sigma of up to 0.52 mV at ff_hot, so the window holds four sigma
 * either side of that.
 .param fine={lsb/8} zero=1012 window=45
-.param n1=4 nend={n1+seq_conv+window+8}
+.param n1=1 nend={n1+seq_conv+window+8}
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -32,7 +32,9 @@ cibias ibias 0 1p
 
 * CLOCK AND CONTROL
 vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
-vreset rst_n 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+100p} {vddd})
+* The reset lifts with the first start, half a clock before the edge that takes it. The
+* column rests at its operating point until then, so no idle clocks go before it.
+vreset rst_n 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+100p} {vddd})
 vstart start 0 pwl(0 0 {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0)
 xwindow ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 vddd 0
 + lc_bench_window start=0 length={window}
