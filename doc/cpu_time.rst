@@ -23,8 +23,11 @@ defaults (benches/lib/sequence.sp). A conversion takes 55 clocks of sequence
 compare phase), its window and 8 clocks of tail and release. The windows hold
 four sigma of the worst corner's offset about the measured mean trip. The
 ripple testbench finds its trip on a coarser ramp first and centres the windows
-of its clean reference and its four rippled conversions on it. The budget by
-testbench, from the decks' parameters:
+of its clean reference and its four rippled conversions on it. The offset
+testbench lifts the reset with its start, which the first clock edge takes,
+while the others take their first start at clock 4. The budget by
+testbench, from the decks' parameters (offset's 109 clocks were also read back
+as tran_end_s from two runs at ss_cold, below):
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +45,8 @@ testbench, from the decks' parameters:
    * - offset
      - offset_sigma, offset_sigma_stretch
      - 60
-     - 112
-     - 6,720
+     - 109
+     - 6,540
    * - ripple
      - ripple_shift, ground_bounce
      - 24
@@ -73,7 +76,7 @@ testbench, from the decks' parameters:
      -
      -
      -
-     - 31,929
+     - 31,749
 
 cmfb and noise run no transient, and the logic testbench and the flow run no
 ngspice. The full_scale row (three runs of 1,238 clocks) did not fit beside
@@ -86,6 +89,112 @@ on one offset run at tt with the extracted core, a limit of 1 ns gave the same
 code in 15% less time and 2 ns ended the run early without a message. The step
 was not studied again on the present decks, and the budget in clocks does not
 depend on it.
+
+Run start and start-up tolerances
+---------------------------------
+
+The testbenches held the sequencer in reset to clock 2.5 and took the first
+start at clock 4. Through those clocks the column only rests at its operating
+point, with the auto-zero switches closed and the latch in precharge, and the
+start is followed by 16 clocks of auto-zero in any case. The offset testbench
+of 182ac44 therefore lifts the reset with the start and takes it at clock 1,
+which saves 3 clocks a run and 180 clocks of the budget. The deck was run before
+and after the change on the same samples at ss_cold with the extracted core,
+and the codes did not move:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - code_1 before
+     - code_1 after
+     - tran_end_s after
+   * - offset, ss_cold, sample 1
+     - 1003
+     - 1003
+     - 1.09 us
+   * - offset, ss_cold, sample 2
+     - 1010
+     - 1010
+     - 1.09 us
+
+The runs before the change were ``taskset -c 6,7 signoff sim
+signoff/liftcolumn.toml offset --corner ss_cold --samples 2 -j 1``. The runs
+after it were the same run.sp files with the two changed lines (n1 and
+vreset), rerun with ``ngspice -b`` in their folders under build/runs. tt and
+ff_hot were not run, nor the other 18 samples at ss_cold.
+
+The same change in the ripple testbench would save 72 clocks, but its run of
+sample 2 at ss_cold stopped with "timestep too small" at 4.096 us, 16 clocks
+into the compare phase of the conversion with the vss square centred on it,
+where the run before the change went through (shift_centred_lsb and
+shift_droop_lsb 0.125, bounce_centred_lsb 0.25, bounce_droop_lsb 0). The ripple
+deck was left as it was. conv and delay would save 9 and 72 clocks, but the
+machine's load left no time to run them after the change, so they were not
+changed either.
+
+With the offset change the decks come to 31,749 simulated clocks. At the ratios
+of the loaded two-core run above (conv 1.30 and start-up 1.54 times offset's CPU
+a clock) they would count about 32,680, so the budget still holds only where
+conv and start-up stay under 1.3.
+
+The start-up testbench keeps ``abstol=1e-13 chgtol=1e-16``. At ss_cold,
+ripple's ``abstol=1e-13 rshunt=1e15`` gave the same settle_us (1.155 us) on
+14,481 time points against 33,019, but took 173 s against 105 s. With abstol
+alone, and with ngspice's default tolerances, the supply ramp had reached only
+0.93 us and 0.94 us after about five minutes of CPU each, so both runs were
+stopped. Each of these was a single run of the start-up run.sp at ss_cold with
+its option line changed.
+
+CPU a clock was only compared between runs made together, because the load of
+other simulations on the machine changed the CPU time of one deck by up to 30
+times (offset at ss_cold, sample 2, took 39 s in the run before the change and
+1,264 s in the run after it). The first runs at ss_cold, all before the change,
+gave the figures below. Start-up ran beside the two offset runs, and conv beside
+the rshunt start-up run, with the same five ngspice runs of other work on the
+remaining cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU time (s)
+     - Clocks
+     - s a clock
+     - Ratio to offset
+     - Time points a clock
+   * - offset
+     - 2
+     - 85.7
+     - 224
+     - 0.383
+     - 1.00
+     - 110
+   * - startup
+     - 1
+     - 105.0
+     - 250
+     - 0.420
+     - 1.10
+     - 132
+   * - conv
+     - 1
+     - 272.6
+     - 577
+     - 0.472
+     - 1.23
+     - 114
+
+conv and offset take about the same number of time points a clock, so conv's
+extra cost is in the work of each point. A run of the conv deck cut to its first
+112 clocks (the sequence and 53 clocks of the first window), with ngspice's
+``acct`` option, took 406 Newton iterations a clock with 17% of its time points
+rejected, against 396 and 16% for offset's 109 clocks (sample 1, after the
+change). The excess therefore comes from conv's later clocks, which hold the
+comparator past its trip for about half of each 128-count window and carry two
+more pixel transfers. It was not traced further, and no change to the conv deck
+was tried.
 
 Sign-off run on two cores
 -------------------------
