@@ -59,14 +59,22 @@ proc via {level x y {long 1}} {
 set pitch 0.52
 proc track_x {index} { return [expr {5.0 + $::pitch*($index - 8.5)}] }
 array set track {
-    vbc 0 inp 1 vbn 2 vcmo 3 outp 5 tail 6 cmfb 7
+    vbn 0 inp 1 vcmo 3 outp 5 vb2 6 cmfb 7 tail 7 azob 7
     vgl 8 in2p 8 sense 9 in2n 9 cs1 10 cs2 10 c3 10
-    azob 11 outn 12 vdd 13 azo 14 vss 15 inn 16 vb2 17
+    outn 12 vdd 13 azo 14 vss 15 inn 16 vbc 17
 }
-# Track 15 gives inn the neighbour that vbn is to inp. vdd has a second track, mirrored on
-# track 4, so that outp and outn both run beside vdd. With vss there, outp took 47 fF from vss
-# against outn's 8 fF, and a bounce on either rail reached the outputs as a differential step.
-set vdd_second 4
+# Each top plate runs between vss and a filtered bias copy (vbn beside inp, vbc beside inn,
+# the same RC on the same diode), so a bounce on vss reaches both plates alike. With vss beside
+# inn alone, inn took 9.5 fF from vss against inp's 1.9 fF, and a vss square whose edge fell
+# late in the clock tripped the latch more than 1 LSB early. vss has a second track, mirrored
+# on track 2, and vdd one on track 4, so that outp and outn both run beside vdd. With vss
+# there, outp took 47 fF from vss against outn's 8 fF. Stubs of both rails reach both of
+# their tracks, so that they cross the paired tracks alike.
+# azo and vcmo each run between two rails. With vbc beside azo, azo's falling edge pulled the
+# CMFB tails off and dropped both outputs by 0.5 V as Caz was storing them.
+# vb2 runs only across the switches that it feeds, on both outer neighbours of outp and outn,
+# and azob on both of in2p and in2n. A full-height vb2 beside outp and outn added 41 fF to each.
+array set second {vdd 4 vss 2 vb2 11 azob 10}
 # y extent of every net's track, grown as connections are made
 array set span {}
 proc reach {net y} {
@@ -80,9 +88,14 @@ proc reach {net y} {
 }
 
 # Metal2 across the pins at y, on to the net's track
+proc track_xs {net} {
+    set xs [list [track_x $::track($net)]]
+    if {[info exists ::second($net)]} { lappend xs [track_x $::second($net)] }
+    return $xs
+}
 proc stub {net y xs} {
-    set xt [track_x $::track($net)]
-    lappend xs $xt
+    set tracks [track_xs $net]
+    lappend xs {*}$tracks
     set low [tcl::mathfunc::min {*}$xs]
     set high [tcl::mathfunc::max {*}$xs]
     if {$high - $low < 0.2} {
@@ -90,7 +103,7 @@ proc stub {net y xs} {
         set low [expr {$middle-0.1}] ; set high [expr {$middle+0.1}]
     }
     rect metal2 [expr {$low-0.15}] [expr {$y-0.15}] [expr {$high+0.15}] [expr {$y+0.15}]
-    via 2 $xt $y 0
+    foreach xt $tracks { via 2 $xt $y 0 }
     reach $net $y
 }
 
@@ -193,20 +206,17 @@ proc tap {kind} {
     if {$kind eq "ptap"} {
         rect psd 1.0 [expr {$y-0.25}] 9.0 [expr {$y+0.25}]
         rect psc 1.07 [expr {$y-0.18}] 8.93 [expr {$y+0.18}]
-        rect metal1 0.45 [expr {$y-0.18}] 9.0 [expr {$y+0.18}]
+        rect metal1 1.0 [expr {$y-0.18}] 9.0 [expr {$y+0.18}]
         set net vss
     } else {
         rect nsd 1.0 [expr {$y-0.25}] 9.0 [expr {$y+0.25}]
         rect nsc 1.07 [expr {$y-0.18}] 8.93 [expr {$y+0.18}]
-        rect metal1 1.0 [expr {$y-0.18}] 9.59 [expr {$y+0.18}]
+        rect metal1 1.0 [expr {$y-0.18}] 9.0 [expr {$y+0.18}]
         set net vdd
     }
-    set xt [track_x $::track($net)]
-    via 1 $xt $y
-    via 2 $xt $y
-    if {$net eq "vdd"} {
-        via 1 [track_x $::vdd_second] $y
-        via 2 [track_x $::vdd_second] $y
+    foreach xt [track_xs $net] {
+        via 1 $xt $y
+        via 2 $xt $y
     }
     reach $net $y
     set ytop [expr {$y - 0.25 - 0.6}]
@@ -325,8 +335,9 @@ proc capacitor {name w l top bottom side} {
     via 3 $xt $yv
     reach $top $yv
 
-    # bottom plate
-    set xt [track_x $::track($bottom)]
+    # bottom plate, on the net's track nearest its side
+    set xts [lsort -real [track_xs $bottom]]
+    set xt [expr {$side eq "left" ? [lindex $xts 0] : [lindex $xts end]}]
     if {$side eq "left"} {
         set xv [expr {min(5.0 - $plate_x - 0.5, $xt)}]
         rect metal5 [expr {$xv - 0.15}] [expr {$yc - 0.6}] [expr {5.0 - $plate_x + 0.1}] [expr {$yc + 0.6}]
@@ -349,7 +360,7 @@ set bottom $ytop
 # TRACKS AND LABELS
 # Rails and bias lines run the whole strip, other nets only as far as they connect.
 set ports {inp inn in2p in2n vcmo vbn vbc vb2 azo vdd vss}
-foreach net {vdd vss vbn vbc vcmo vb2 azo} {
+foreach net {vdd vss vbn vbc vcmo azo} {
     reach $net [expr {$bottom + 0.3}]
     reach $net -0.3
 }
@@ -363,9 +374,11 @@ foreach net [array names span] {
     set x [track_x $track($net)]
     rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
 }
-lassign $span(vdd) low high
-set x [track_x $vdd_second]
-rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
+foreach net [array names second] {
+    lassign $span($net) low high
+    set x [track_x $second($net)]
+    rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
+}
 set order 0
 # Inner nets carry the flattened schematic name (xpre_vgl for xpre/vgl; tail is the core's own), so that probes
 # still find them when the layout does not match.
