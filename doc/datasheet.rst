@@ -382,12 +382,12 @@ findings beyond the rows:
   The latch and the second stage over a G of about 10 set it. Three attempts
   are recorded in the failure notes.
 * Ground bounce at other phases of the clock: with the square's edges 7.5 ns
-  after the clock's, seven of eight samples at ff_hot trip more than 1.375
-  LSB early under the centred square on vss, and at 2.5 ns the worst sample
-  reads 1.0 LSB (note "Ripple phase"). Supply ripple stays within 0.5 LSB at
-  every phase. The drawn core's top-plate tracks couple inn to vss by 9.5 fF
-  and inp by 1.9 fF, and each plate keeps the bounce's level at the instant
-  its switch opens. The layout fix is not made yet.
+  after the clock's, six of eight samples at ff_hot trip more than 1.25 LSB
+  early under the centred square on vss (note "Ripple phase"). Supply ripple
+  stays within 0.5 LSB at every phase. Bouncing one block at a time puts
+  five eighths of an LSB in lc_core, spread over the CMFB sinks, the wiring
+  to vss and the tail, and two eighths in lc_sample. Giving both top plates
+  the same neighbour tracks did not cure it.
 * Back-to-back conversions: a conversion started two clocks after the
   previous one's release stores the preamplifier's recovery from the
   release's clamp on Caz, up to about 0.45 mV at ss_cold. Twelve idle clocks

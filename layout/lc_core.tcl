@@ -59,22 +59,21 @@ proc via {level x y {long 1}} {
 set pitch 0.52
 proc track_x {index} { return [expr {5.0 + $::pitch*($index - 8.5)}] }
 array set track {
-    vbn 0 inp 1 vcmo 3 outp 5 vb2 6 cmfb 7 tail 7 azob 7
+    vb2 0 inp 1 vcmo 3 outp 5 vbn 6 cmfb 7 tail 7 azob 7
     vgl 8 in2p 8 sense 9 in2n 9 cs1 10 cs2 10 c3 10
-    outn 12 vdd 13 azo 14 vss 15 inn 16 vbc 17
+    vbc 11 outn 12 vdd 13 azo 14 vss 15 inn 16
 }
-# Each top plate runs between vss and a filtered bias copy (vbn beside inp, vbc beside inn,
-# the same RC on the same diode), so a bounce on vss reaches both plates alike. With vss beside
-# inn alone, inn took 9.5 fF from vss against inp's 1.9 fF, and a vss square whose edge fell
-# late in the clock tripped the latch more than 1 LSB early. vss has a second track, mirrored
-# on track 2, and vdd one on track 4, so that outp and outn both run beside vdd. With vss
-# there, outp took 47 fF from vss against outn's 8 fF. Stubs of both rails reach both of
-# their tracks, so that they cross the paired tracks alike.
-# azo and vcmo each run between two rails. With vbc beside azo, azo's falling edge pulled the
-# CMFB tails off and dropped both outputs by 0.5 V as Caz was storing them.
-# vb2 runs only across the switches that it feeds, on both outer neighbours of outp and outn,
-# and azob on both of in2p and in2n. A full-height vb2 beside outp and outn added 41 fF to each.
-array set second {vdd 4 vss 2 vb2 11 azob 10}
+# Each top plate runs between vss and vb2, the same pair of nets on both sides, so a bounce
+# on vss reaches both plates alike. vb2 is quiet from the output switches' opening to the
+# end of the compare phase. With vss beside inn alone, inn took 9.5 fF from vss against inp's
+# 1.9 fF. vss has a second track, mirrored on track 2, as has vdd on track 4, so that outp and
+# outn both run beside vdd (with vss there, outp took 47 fF from vss against outn's 8 fF).
+# Stubs of both rails reach both of their tracks, so that they cross the paired tracks alike.
+# azo and vcmo each run between two rails. vbn and vbc run only across the rows that they
+# feed, because full-height lines beside outp and outn add 41 fF to each, and a bias line
+# beside a plate carries the CMFB's kickback into it while the preamplifier is unbalanced.
+# azob runs on both neighbours of in2p and in2n.
+array set second {vdd 4 vss 2 vb2 17 azob 10}
 # y extent of every net's track, grown as connections are made
 array set span {}
 proc reach {net y} {
@@ -360,7 +359,7 @@ set bottom $ytop
 # TRACKS AND LABELS
 # Rails and bias lines run the whole strip, other nets only as far as they connect.
 set ports {inp inn in2p in2n vcmo vbn vbc vb2 azo vdd vss}
-foreach net {vdd vss vbn vbc vcmo azo} {
+foreach net {vdd vss vb2 vcmo azo} {
     reach $net [expr {$bottom + 0.3}]
     reach $net -0.3
 }
@@ -369,6 +368,11 @@ foreach {plus minus} {inp inn outp outn} {
     foreach y $span($minus) { reach $plus $y }
     foreach y $span($plus) { reach $minus $y }
 }
+# The dummy above xin1a and the inp stubs beside it give inp about 0.8 fF more to vss than inn.
+# inn's track runs on below inp's by this much, so that both plates carry the same load and
+# divide a common step on their bottom plates alike.
+set inn_extra 1.95
+reach inn [expr {[lindex $span(inn) 0] - $inn_extra}]
 foreach net [array names span] {
     lassign $span($net) low high
     set x [track_x $track($net)]
