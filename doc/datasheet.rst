@@ -382,12 +382,13 @@ findings beyond the rows:
   The latch and the second stage over a G of about 10 set it. Three attempts
   are recorded in the failure notes.
 * Ground bounce at other phases of the clock: with the square's edges 7.5 ns
-  after the clock's, six of eight samples at ff_hot trip more than 1.25 LSB
-  early under the centred square on vss (note "Ripple phase"). Supply ripple
-  stays within 0.5 LSB at every phase. Bouncing one block at a time puts
-  five eighths of an LSB in lc_core, spread over the CMFB sinks, the wiring
-  to vss and the tail, and two eighths in lc_sample. Giving both top plates
-  the same neighbour tracks did not cure it.
+  after the clock's, seven of eight samples at ff_hot trip more than 1.375
+  LSB early under the centred square on vss, and at 2.5 ns the worst sample
+  reads 1.0 LSB (note "Ripple phase"). Supply ripple stays within 0.5 LSB at
+  every phase. Bouncing one block at a time puts five or six eighths of an
+  LSB in lc_core, spread over the CMFB sinks, the wiring to vss and the tail,
+  and two eighths in lc_sample. Top-plate tracks with the same neighbours on
+  both plates did not cure it and were taken back.
 * Back-to-back conversions: a conversion started two clocks after the
   previous one's release stores the preamplifier's recovery from the
   release's clamp on Caz, up to about 0.45 mV at ss_cold. Twelve idle clocks

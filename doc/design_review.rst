@@ -97,12 +97,16 @@ signoff/pending.
        preamplifier balanced.
      - conv testbench with rampn 20 mV above reset. Case testbench
        case_rampn (tests/cases/rampn_offset.sp, make cases) at dramp of 0,
-       +-5 and +-30 mV, at tt and ss_cold, on a 1/32 LSB (0.024 mV) ramp. With
-       the present core tracks, which give both plates the same load, the
-       trip reads 0.098 mV at tt for dramp 0, +-5 and -30 mV and 0.122 mV for
-       +30 mV, and 0.049 mV at ss_cold for every dramp: at most one step
-       from dramp 0, against 0.05 mV. With the earlier tracks and the 6u/12u
-       ramp gates it was at most two steps (0.049 mV).
+       +-5 and +-30 mV, at tt and ss_cold, on a 1/32 LSB (0.024 mV) ramp that
+       starts 20 steps below the ideal trip. With the 6u/12u ramp gates the
+       trip reads 0.586 mV at tt for dramp 0 and -5 mV, 0.610 mV for +5 mV,
+       and 0.635 and 0.562 mV for +30 and -30 mV, and at ss_cold 0.439 mV for
+       dramp 0 and +-5 mV, 0.464 and 0.415 mV for +30 and -30 mV: at most two
+       steps (0.049 mV) from dramp 0, at tt for +30 mV, against 0.05 mV. With
+       the 2u/4u gates it was at most one step. The two plates' loads must
+       stay matched: a track change that left them 0.8 fF apart moved the
+       trip by 0.1 mV (doc/failures.rst, "Core tracks: plate loads and bias
+       lines").
    * - DR7
      - With diode loads the second stage's output common mode falls to 0.3 to
        0.55 V at ss_cold, and the StrongARM needs 4 to 10 ns against a 5 ns half
@@ -404,11 +408,12 @@ ripple and full-scale testbenches with other stimuli.
        figure (the other seven runs' vdd codes lie within 0.5 LSB of their
        references). The bounce cases on vss read 0.75, 1.0 and
        0.625 LSB at 0, 2.5 and 5 ns, and at 7.5 ns seven of eight samples
-       trip more than 1.375 LSB early, so those runs give no figure. Top-plate
-       tracks with the same neighbour nets on both plates did not cure it
-       (six of eight samples), and no single path was found
-       (doc/failures.rst, "Ground bounce at a later phase of the clock").
-       Open in signoff/pending (bounce_phase).
+       trip more than 1.375 LSB early, so those runs give no figure. Two
+       track changes that gave both top plates the same neighbours left six of
+       eight samples there and made the aligned case worse at ff_hot, so they
+       were taken back, and no single path was found (doc/failures.rst,
+       "Ground bounce at a later phase of the clock"). Open in
+       signoff/pending (bounce_phase).
    * - RV12
      - make conv stopped on a clean clone, because the layout it simulates was
        not built.
@@ -466,8 +471,8 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
      - Cr keeps floating on the T-switch until azp has opened, and rr closes
        with sr after it. The digital auto-zero mode is not built yet.
      - case_rampn at rampn 0, +-5 and +-30 mV at tt and ss_cold on a 1/32 LSB
-       ramp (make cases): the trip moves by at most one 0.024 mV step
-       (DR6).
+       ramp (make cases): the trip moves by at most two 0.024 mV steps
+       (0.049 mV, DR6).
        The digital auto-zero cases are not built yet (signoff/pending,
        digital_autozero).
    * - PR7

@@ -456,42 +456,43 @@ Ground bounce at a later phase of the clock (open)
     netlist brought the same conversion from beyond 1.375 LSB to 0.5 LSB, and
     raising inp's to inn's brought it to 0.625 LSB.
 
-    The drawn core was then changed so that each plate runs between vss and
-    vb2, the same two nets on both sides, with a second vss track mirrored on
-    the first and the rails' stubs reaching both tracks. DRC, LVS and the CMFB
-    margin (71.5 to 73.5 deg) passed. The 7.5 ns case at ff_hot hardly moved:
-    six of eight samples still trip more than 1.25 LSB early and the other two
-    read +7 fine counts (0.875 LSB). On sample 1, bouncing only the core's vss
-    gives +5 fine counts against +6 before. With that bounce kept off parts of
-    the core in a copy of the extracted netlist, the input pair's bulks or the
-    band-limit capacitors change nothing, the tail sources give one count, and
-    the CMFB sinks or the wiring capacitance to vss two each. The plates'
-    coupling to vss is therefore not the core's path, and the edit of the
-    extracted netlist above changed the plates' total load as well. No single
-    path inside the core carries the shift. bounce_phase stays in
+    Two track changes were then drawn, simulated and taken back. In the first,
+    inp ran between vss and vbn and inn between vss and vbc (a second vss
+    track mirrored on the first). The 7.5 ns case at ff_hot hardly moved: six
+    of eight samples still tripped more than 1.25 LSB early and the other two
+    read +7 fine counts (0.875 LSB). In the second, both plates ran between
+    vss and vb2 with equal total loads (18.75 fF each). The 7.5 ns case was
+    the same, and the case with the edges on the clock's got worse at
+    ff_hot: five of eight samples tripped more than 1.25 LSB early, where the
+    tracks above read at most 0.75 LSB, so ground_bounce would have failed
+    at ff_hot. The layout is back to the tracks above. On sample 1 with the
+    second change, bouncing only the core's vss gave +5 fine counts against
+    +6 before. With that bounce kept off parts of the core in a copy of the
+    extracted netlist, the input pair's bulks or the band-limit capacitors
+    changed nothing, the tail sources one count, and the CMFB sinks or the
+    wiring capacitance to vss two each. The plates' coupling to vss is
+    therefore not the core's path, and the edit of the extracted netlist
+    above changed the plates' total load as well. The present tracks' larger
+    coupling of inn to vss seems to offset part of a shift from elsewhere at
+    the clock's own phase. No single path was found. bounce_phase stays in
     signoff/pending.
 
 Core tracks: plate loads and bias lines
-    Three cuts of the track change above failed in simulation before the one
-    kept. With vbc moved beside azo, azo's falling edge pulled the CMFB tails'
-    gates down as Caz was storing the outputs, both outputs fell by 0.5 V,
-    inn floated 71 mV above inp, and every offset run at ff_hot ran off its
-    window. A vb2 track over the whole height beside both outputs added 41 fF
-    to each and raised tau1 from 26.8 to 32.9 ns at tt. With vbn beside inp
-    and vbc beside inn, case_rampn moved 0.1 mV between rampn 0 and +30 mV at
-    tt and ran off its window at -30 mV: the dummy above xin1a gave inp 0.8 fF
-    more to vss than inn (18.75 against 17.93 fF in all), so the two plates
-    divided the common step on their bottom plates unequally when the ramps
-    closed. The old tracks, with 0.23 fF between the plates, read three steps
-    (0.07 mV) over the same span. Now azo and vcmo each run between two
-    rails, vbn and vbc run only across the rows that they feed, and inn's
-    track runs 1.95 um past inp's, which gives both plates 18.75 fF. case_rampn
-    then moves at most one step (0.024 mV) over rampn 0, +-5 and +-30 mV at
-    tt and ss_cold, and the trip lies within 0.13 mV of the ideal, so its
-    window now starts 20 steps below the ideal trip. The mean offset of the
-    first five mismatch samples at ff_hot fell from 1.09 to 0.37 mV with the
-    new tracks, and tau1 rose by 0.5 ns (27.3, 27.5 and 27.1 ns at tt,
-    ss_cold and ff_hot on blk_core).
+    The track changes above failed in simulation in three further ways. With
+    vbc moved beside azo, azo's falling edge pulled the CMFB tails' gates down
+    as Caz was storing the outputs, both outputs fell by 0.5 V, inn floated
+    71 mV above inp, and every offset run at ff_hot ran off its window, so
+    azo was put between two rails. A vb2 track over the whole height beside
+    both outputs added 41 fF to each and raised tau1 from 26.8 to 32.9 ns at
+    tt. With vbn beside inp and vbc beside inn, case_rampn moved 0.1 mV
+    between rampn 0 and +30 mV at tt and ran off its window at -30 mV: the
+    dummy above xin1a gave inp 0.8 fF more to vss than inn (18.75 against
+    17.93 fF in all), so the two plates divided the common step on their
+    bottom plates unequally when the ramps closed. Running inn's track
+    1.95 um further gave both plates 18.75 fF and brought case_rampn to one
+    step (0.024 mV). The present tracks carry 18.17 and 17.93 fF, and
+    case_rampn reads at most two steps (0.049 mV) from rampn 0. Any later
+    track change must keep the two plates' loads within about 0.2 fF.
 
 Second-stage testbench stopped at fs (open)
     blk_back stopped with "timestep too small" at fs, 1.2 V, 27 C in its

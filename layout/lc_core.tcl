@@ -59,21 +59,14 @@ proc via {level x y {long 1}} {
 set pitch 0.52
 proc track_x {index} { return [expr {5.0 + $::pitch*($index - 8.5)}] }
 array set track {
-    vb2 0 inp 1 vcmo 3 outp 5 vbn 6 cmfb 7 tail 7 azob 7
+    vbc 0 inp 1 vbn 2 vcmo 3 outp 5 tail 6 cmfb 7
     vgl 8 in2p 8 sense 9 in2n 9 cs1 10 cs2 10 c3 10
-    vbc 11 outn 12 vdd 13 azo 14 vss 15 inn 16
+    azob 11 outn 12 vdd 13 azo 14 vss 15 inn 16 vb2 17
 }
-# Each top plate runs between vss and vb2, the same pair of nets on both sides, so a bounce
-# on vss reaches both plates alike. vb2 is quiet from the output switches' opening to the
-# end of the compare phase. With vss beside inn alone, inn took 9.5 fF from vss against inp's
-# 1.9 fF. vss has a second track, mirrored on track 2, as has vdd on track 4, so that outp and
-# outn both run beside vdd (with vss there, outp took 47 fF from vss against outn's 8 fF).
-# Stubs of both rails reach both of their tracks, so that they cross the paired tracks alike.
-# azo and vcmo each run between two rails. vbn and vbc run only across the rows that they
-# feed, because full-height lines beside outp and outn add 41 fF to each, and a bias line
-# beside a plate carries the CMFB's kickback into it while the preamplifier is unbalanced.
-# azob runs on both neighbours of in2p and in2n.
-array set second {vdd 4 vss 2 vb2 17 azob 10}
+# Track 15 gives inn the neighbour that vbn is to inp. vdd has a second track, mirrored on
+# track 4, so that outp and outn both run beside vdd. With vss there, outp took 47 fF from vss
+# against outn's 8 fF, and a bounce on either rail reached the outputs as a differential step.
+set vdd_second 4
 # y extent of every net's track, grown as connections are made
 array set span {}
 proc reach {net y} {
@@ -87,14 +80,9 @@ proc reach {net y} {
 }
 
 # Metal2 across the pins at y, on to the net's track
-proc track_xs {net} {
-    set xs [list [track_x $::track($net)]]
-    if {[info exists ::second($net)]} { lappend xs [track_x $::second($net)] }
-    return $xs
-}
 proc stub {net y xs} {
-    set tracks [track_xs $net]
-    lappend xs {*}$tracks
+    set xt [track_x $::track($net)]
+    lappend xs $xt
     set low [tcl::mathfunc::min {*}$xs]
     set high [tcl::mathfunc::max {*}$xs]
     if {$high - $low < 0.2} {
@@ -102,7 +90,7 @@ proc stub {net y xs} {
         set low [expr {$middle-0.1}] ; set high [expr {$middle+0.1}]
     }
     rect metal2 [expr {$low-0.15}] [expr {$y-0.15}] [expr {$high+0.15}] [expr {$y+0.15}]
-    foreach xt $tracks { via 2 $xt $y 0 }
+    via 2 $xt $y 0
     reach $net $y
 }
 
@@ -205,17 +193,20 @@ proc tap {kind} {
     if {$kind eq "ptap"} {
         rect psd 1.0 [expr {$y-0.25}] 9.0 [expr {$y+0.25}]
         rect psc 1.07 [expr {$y-0.18}] 8.93 [expr {$y+0.18}]
-        rect metal1 1.0 [expr {$y-0.18}] 9.0 [expr {$y+0.18}]
+        rect metal1 0.45 [expr {$y-0.18}] 9.0 [expr {$y+0.18}]
         set net vss
     } else {
         rect nsd 1.0 [expr {$y-0.25}] 9.0 [expr {$y+0.25}]
         rect nsc 1.07 [expr {$y-0.18}] 8.93 [expr {$y+0.18}]
-        rect metal1 1.0 [expr {$y-0.18}] 9.0 [expr {$y+0.18}]
+        rect metal1 1.0 [expr {$y-0.18}] 9.59 [expr {$y+0.18}]
         set net vdd
     }
-    foreach xt [track_xs $net] {
-        via 1 $xt $y
-        via 2 $xt $y
+    set xt [track_x $::track($net)]
+    via 1 $xt $y
+    via 2 $xt $y
+    if {$net eq "vdd"} {
+        via 1 [track_x $::vdd_second] $y
+        via 2 [track_x $::vdd_second] $y
     }
     reach $net $y
     set ytop [expr {$y - 0.25 - 0.6}]
@@ -334,9 +325,8 @@ proc capacitor {name w l top bottom side} {
     via 3 $xt $yv
     reach $top $yv
 
-    # bottom plate, on the net's track nearest its side
-    set xts [lsort -real [track_xs $bottom]]
-    set xt [expr {$side eq "left" ? [lindex $xts 0] : [lindex $xts end]}]
+    # bottom plate
+    set xt [track_x $::track($bottom)]
     if {$side eq "left"} {
         set xv [expr {min(5.0 - $plate_x - 0.5, $xt)}]
         rect metal5 [expr {$xv - 0.15}] [expr {$yc - 0.6}] [expr {5.0 - $plate_x + 0.1}] [expr {$yc + 0.6}]
@@ -359,7 +349,7 @@ set bottom $ytop
 # TRACKS AND LABELS
 # Rails and bias lines run the whole strip, other nets only as far as they connect.
 set ports {inp inn in2p in2n vcmo vbn vbc vb2 azo vdd vss}
-foreach net {vdd vss vb2 vcmo azo} {
+foreach net {vdd vss vbn vbc vcmo vb2 azo} {
     reach $net [expr {$bottom + 0.3}]
     reach $net -0.3
 }
@@ -368,21 +358,14 @@ foreach {plus minus} {inp inn outp outn} {
     foreach y $span($minus) { reach $plus $y }
     foreach y $span($plus) { reach $minus $y }
 }
-# The dummy above xin1a and the inp stubs beside it give inp about 0.8 fF more to vss than inn.
-# inn's track runs on below inp's by this much, so that both plates carry the same load and
-# divide a common step on their bottom plates alike.
-set inn_extra 1.95
-reach inn [expr {[lindex $span(inn) 0] - $inn_extra}]
 foreach net [array names span] {
     lassign $span($net) low high
     set x [track_x $track($net)]
     rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
 }
-foreach net [array names second] {
-    lassign $span($net) low high
-    set x [track_x $second($net)]
-    rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
-}
+lassign $span(vdd) low high
+set x [track_x $vdd_second]
+rect metal3 [expr {$x-0.15}] [expr {$low-0.15}] [expr {$x+0.15}] [expr {$high+0.15}]
 set order 0
 # Inner nets carry the flattened schematic name (xpre_vgl for xpre/vgl; tail is the core's own), so that probes
 # still find them when the layout does not match.

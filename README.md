@@ -67,12 +67,13 @@ the two-core run's. Main figures:
 
 The offset misses the 0.4 mV stretch row at ff_hot. Ground bounce is met
 with the square's edges on the clock's, but with them 7.5 ns later seven of
-eight samples at ff_hot trip more than 1.375 LSB early (doc/ripple_phase.rst),
-through the drawn core's top-plate tracks. These, a residue that conversions
-run back to back store, the plan's targets that have no row, and the CI time
-are open in signoff/pending with their causes, and doc/failures.rst records
-the attempts. doc/fullscale.rst, doc/linearity.rst and doc/ripple_phase.rst
-hold runs outside CI on the present column. The noise figure is an estimate
+eight samples at ff_hot trip more than 1.375 LSB early (doc/ripple_phase.rst).
+Top-plate tracks with the same neighbours on both plates did not cure it and
+were taken back, and no single path in the core carries it. These, a residue
+that conversions run back to back store, the plan's targets that have no
+row, and the CI time are open in signoff/pending with their causes, and
+doc/failures.rst records the attempts. doc/fullscale.rst, doc/linearity.rst
+and doc/ripple_phase.rst hold runs outside CI on the present column. The noise figure is an estimate
 from .noise, counted twice for auto-zero, plus the sampled kT/C of Cs, Cr and
 Caz, because ngspice has no periodic noise analysis.
 
