@@ -282,6 +282,73 @@ counted clocks. conv (just over 1.3 times offset's cost a clock) and start-up
 counted clocks miss the budget of 32,000 by about 860 (signoff/pending,
 ci_two_cores).
 
+Sign-off run on two cores
+-------------------------
+
+A clean clone of f0832e4 with an empty HOME ran the whole .ci/run pinned to
+cores 0 and 1 (``taskset -c 0,1 bash .ci/run``) in 6,292 s (105 minutes), with
+no other simulation on the machine for all but the first seven minutes, when
+one ``make conv`` ran on core 7. It ended with SIGNOFF PASS on both
+configurations, every planted fault caught, 388 passed and 0 failed.
+liftcolumn's rows took 5,633 s and its faults 612 s. clocks.tcl printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Clocks
+     - CPU (s)
+     - s a clock
+     - Ratio to offset
+     - Counted
+   * - conv
+     - 3
+     - 1,731
+     - 708
+     - 0.409
+     - 1.19
+     - 1,731
+   * - delay
+     - 24
+     - 6,672
+     - 2,613
+     - 0.392
+     - 1.14
+     - 6,672
+   * - offset
+     - 60
+     - 6,540
+     - 2,254
+     - 0.345
+     - 1.00
+     - 6,540
+   * - ripple
+     - 24
+     - 12,288
+     - 4,309
+     - 0.351
+     - 1.02
+     - 12,288
+   * - startup
+     - 3
+     - 750
+     - 336
+     - 0.448
+     - 1.30
+     - 750
+   * - model, and its rerun under the planted second-stage fault
+     - 6
+     - 3,768
+     - 797
+     - 0.21
+     - 0.61
+     - 3,768
+
+That is 31,749 simulated and 31,749 counted clocks of 32,000. Start-up stood
+exactly at the 1.3 boundary, so a loaded machine can still push the count over
+the budget (signoff/pending, ci_two_cores).
+
 Sign-off run on eight cores
 ---------------------------
 

@@ -284,7 +284,7 @@ Notes on the rows:
 * The rows table and plots are from CI's sign-off run of commit 9a3a01e,
   before the compare phase, and were not made again (signoff/pending,
   datasheet_rows). The present column's figures, from a clean-clone
-  ``.ci/run`` of commit 24145a5, are in the README's results table. The
+  ``.ci/run`` of commit f0832e4 on two cores, are in the README's results table. The
   column's rows simulate the extracted lc_core with the other blocks from
   their schematics.
 * ``model_agreement`` is the worst difference between the real-number model,
@@ -365,7 +365,7 @@ sampled difference. The total is the root sum of three terms:
 
 The capacitances are read from the netlist by AC injection, so the extracted
 core's wiring is counted. The pixel's own noise is excluded. In the
-clean-clone sign-off run of commit 24145a5 the estimate is 257.4 uV at tt and
+clean-clone sign-off run of commit f0832e4 the estimate is 257.4 uV at tt and
 252.5 uV at ss_cold (each the worse of 27 and 85 C), of which the sampled kT/C
 of Cs and Cr is the largest term.
 

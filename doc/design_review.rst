@@ -449,7 +449,7 @@ ripple and full-scale testbenches with other stimuli.
        tests/clocks.test. tests/sequence.test holds the decks' phase clocks to
        lc_seq's defaults. doc/cpu_time.rst. The clean-clone CI run of that
        column printed 30,873 simulated clocks against the budget of 32,000,
-       and the present decks give 31,929 (RV15).
+       and the present decks give 31,749 (RV15).
 
 Review of the plan for clean decisions, digital auto-zero and the whole column
 ------------------------------------------------------------------------------
@@ -503,8 +503,8 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
      - Budget in simulated clocks (32,000), share runs between rows, windows
        from the measured spread, phase clocks as parameters, and rows of the
        project's own that do not fit moved to recorded make targets.
-     - The clock count that .ci/run prints (31,929 simulated of 32,000 on the
-       present decks, about 32,860 counted, RV15). The full_scale row moved to benches/fullscale.toml,
+     - The clock count that .ci/run prints (31,749 simulated and counted of
+       32,000 in the two-core run of f0832e4, RV15). The full_scale row moved to benches/fullscale.toml,
        run by make fullscale.
 
 Review of the compare phase, the ground-bounce row and CI in clocks
@@ -545,6 +545,11 @@ changed, and held-out copies of the conv testbench.
        clock) and start-up (1.54) count at their ratios (signoff/pending,
        ci_two_cores). After the fix, the clean-clone run of 53a772a on eight
        cores passed in 28 minutes with 31,929 simulated and counted clocks.
+       The offset testbench then took its start at clock 1, and a clean clone
+       of f0832e4 pinned to cores 0 and 1, with the machine otherwise idle,
+       passed in 6,292 s (105 minutes) with 31,749 simulated and counted
+       clocks. Start-up cost exactly 1.30 times offset's CPU a clock there,
+       so the margin stays thin under load (signoff/pending, ci_two_cores).
    * - RV16
      - ``.option abstol=1e-13 chgtol=1e-16`` in the ripple testbench made
        every ripple run 2.3 times longer for the same shifts.

@@ -39,17 +39,12 @@ code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 11
 
 lc_core is drawn (layout/lc_core.tcl, doc/lc_core.png) and every row of
 signoff/liftcolumn.toml simulates its extracted netlist with the other blocks
-as schematics. In a clean-clone `.ci/run` of commit 24145a5 pinned to two
-cores, every row of both configurations was met (SIGNOFF PASS for
-signoff/lc_core.toml, 18 of 18 rows of signoff/liftcolumn.toml), but the
-planted second-stage fault stopped its model rerun at tt with "timestep too
-small" instead of moving model_agreement, so that run ended SIGNOFF FAIL on
-its faults check. The model's shift testbench now holds the latch in
-precharge. A clean-clone `.ci/run` of commit 53a772a on all eight cores then
-ended with SIGNOFF PASS for both configurations, every planted fault caught,
-388 passed and 0 failed, in 28 minutes, with 31,929 simulated clocks of
-32,000 (also 31,929 counted). Its worst figures of every row are the same as
-the two-core run's. Main figures:
+as schematics. A clean-clone `.ci/run` of commit f0832e4 with an empty HOME,
+pinned to two cores (`taskset -c 0,1`) with no other runs on the machine,
+ended with SIGNOFF PASS for signoff/lc_core.toml and
+signoff/liftcolumn.toml (18 of 18 rows met, every planted fault caught), 388
+passed and 0 failed, in 6,292 s (105 minutes), with 31,749 simulated and
+31,749 counted clocks of 32,000. Main figures:
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -63,7 +58,7 @@ the two-core run's. Main figures:
 | start-up settling | same run, extracted | 1.12 us | 1.16 us | 1.14 us |
 | power | same run, extracted | 79.8 uW | | |
 | model against transistors | same run, model and extracted | 0 LSB | 1 LSB | 1 LSB |
-| simulated clocks of CI, against 32,000 | decks' lengths, benches/post/clocks.tcl | 31,929 | | |
+| simulated clocks of CI, against 32,000 | decks' lengths, benches/post/clocks.tcl | 31,749 | | |
 
 The offset misses the 0.4 mV stretch row at ff_hot. Ground bounce is met
 with the square's edges on the clock's, but with them 7.5 ns later seven of
