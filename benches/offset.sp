@@ -34,7 +34,7 @@ cibias ibias 0 1p
 vclk clk 0 pulse(0 {vddd} 0 100p 100p {tclk/2-100p} {tclk})
 * The reset lifts with the first start, half a clock before the edge that takes it. The
 * column rests at its operating point until then, so no idle clocks go before it.
-vreset rst_n 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+100p} {vddd})
+vreset rst_n 0 pwl(0 0 {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd})
 vstart start 0 pwl(0 0 {(n1-0.5)*tclk} 0 {(n1-0.5)*tclk+100p} {vddd} {(n1+0.5)*tclk} {vddd} {(n1+0.5)*tclk+100p} 0)
 xwindow ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 vddd 0
 + lc_bench_window start=0 length={window}
