@@ -6,11 +6,20 @@
 
 .param vddd=1.2
 .param tclk=10n
-.param lsb={0.8/1024}
 .param vrst=0.9
 .param dramp=0.02
 .param vrampn={vrst+dramp}
 
+
+* GAIN AND MODE
+* The ramp's full scale is 0.8 V over the gain, and its last step lies `last` LSB past rampn.
+* At gains 2 and 4 the reference window needs more counts past the ramp's zero than the
+* 15 that gain 1 leaves. Conversion k runs in digital auto-zero where dazk is 1, with the
+* reference window from count ref_first for ref_len counts.
+.param gain=1 last={gain > 1 ? 31 : 15}
+.param lsb={0.8/1024/gain}
+.param daz1=0 daz2=0 daz3=0
+.param ref_first={last+4} ref_len={gain > 2 ? 25 : 20}
 
 * PIXEL LEVELS AND WINDOWS
 * A level is the pixel's signal below its reset level, in LSB. The window
@@ -20,9 +29,11 @@
 .param level3=40.5 start3=896
 .param window=128
 
-* Conversion k starts at clock 4 + span (k - 1).
+* Conversion k starts at clock 4 plus the spans of those before it, and its pixel transfers
+* seq_daz clocks later where it has a reference conversion.
 .param span={seq_conv+window+8}
-.param n1=4 n2={n1+span} n3={n2+span} nend={n3+span}
+.param lag1={daz1*seq_daz(ref_len)} lag2={daz2*seq_daz(ref_len)} lag3={daz3*seq_daz(ref_len)}
+.param n1=4 n2={n1+span+lag1} n3={n2+span+lag2} nend={n3+span+lag3}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}
 
 * SUPPLIES AND REFERENCES
@@ -65,29 +76,43 @@ vwl7 wl7 0 {vddd*bit(window,7)}
 vwl8 wl8 0 {vddd*bit(window,8)}
 vwl9 wl9 0 {vddd*bit(window,9)}
 vwl10 wl10 0 {vddd*bit(window,10)}
+vdaz daz 0 pwl(0 {vddd*daz1} {t2} {vddd*daz1} {t2+100p} {vddd*daz2} {t3} {vddd*daz2} {t3+100p} {vddd*daz3})
+vrf0 rf0 0 {vddd*bit(ref_first,0)}
+vrf1 rf1 0 {vddd*bit(ref_first,1)}
+vrf2 rf2 0 {vddd*bit(ref_first,2)}
+vrf3 rf3 0 {vddd*bit(ref_first,3)}
+vrf4 rf4 0 {vddd*bit(ref_first,4)}
+vrf5 rf5 0 {vddd*bit(ref_first,5)}
+vrl0 rl0 0 {vddd*bit(ref_len,0)}
+vrl1 rl1 0 {vddd*bit(ref_len,1)}
+vrl2 rl2 0 {vddd*bit(ref_len,2)}
+vrl3 rl3 0 {vddd*bit(ref_len,3)}
+vrl4 rl4 0 {vddd*bit(ref_len,4)}
+vrl5 rl5 0 {vddd*bit(ref_len,5)}
 
 xlogic clk rst_n start cmp ws0 ws1 ws2 ws3 ws4 ws5 ws6 ws7 ws8 ws9
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
-+ rs ss rr sr azp azn azo tx conv valid
++ daz rf0 rf1 rf2 rf3 rf4 rf5 rl0 rl1 rl2 rl3 rl4 rl5
++ rs ss rr sr azp azn azo tx conv valid flag
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vddd 0 lc_bench_logic
++ cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vddd 0 lc_bench_logic_modes
 
 * PIXEL
 * Source follower behind 4 kOhm on 1 pF of column line. The transfer edge is
 * timed to the sequencer's tx clock of each conversion, and tx_err_ns below checks that the
 * sequencer agrees.
 vpix pix 0 pwl(0 {vrst}
-+ {(n1+seq_tx)*tclk} {vrst} {(n1+seq_tx)*tclk+1n} {vrst-level1*lsb} {(n2-1)*tclk} {vrst-level1*lsb} {(n2-1)*tclk+1n} {vrst}
-+ {(n2+seq_tx)*tclk} {vrst} {(n2+seq_tx)*tclk+1n} {vrst-level2*lsb} {(n3-1)*tclk} {vrst-level2*lsb} {(n3-1)*tclk+1n} {vrst}
-+ {(n3+seq_tx)*tclk} {vrst} {(n3+seq_tx)*tclk+1n} {vrst-level3*lsb})
++ {(n1+lag1+seq_tx)*tclk} {vrst} {(n1+lag1+seq_tx)*tclk+1n} {vrst-level1*lsb} {(n2-1)*tclk} {vrst-level1*lsb} {(n2-1)*tclk+1n} {vrst}
++ {(n2+lag2+seq_tx)*tclk} {vrst} {(n2+lag2+seq_tx)*tclk+1n} {vrst-level2*lsb} {(n3-1)*tclk} {vrst-level2*lsb} {(n3-1)*tclk+1n} {vrst}
++ {(n3+lag3+seq_tx)*tclk} {vrst} {(n3+lag3+seq_tx)*tclk+1n} {vrst-level3*lsb})
 rpix pix col 4k
 ccol col 0 1p
 
 * RAMP
-* A global ramp generator steps with the column counter: rampp sits 1008 - s LSB
+* A global ramp generator steps with the column counter: rampp sits 1023 - last - s LSB
 * below rampn at step s, and cnt = 1023 - s. rampn is static, 20 mV above reset.
 brampp rampsrc 0 v={vrampn - lsb*(v(cnt0) + 2*v(cnt1) + 4*v(cnt2) + 8*v(cnt3) + 16*v(cnt4)
-+ + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9) - 15*vddd)/vddd}
++ + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9) - last*vddd)/vddd}
 rrampp rampsrc rampp 500
 crampp rampp 0 1p
 vrampn rampnsrc 0 {vrampn}
@@ -101,7 +126,7 @@ xcol col rampp rampn vcm ibias clk rs ss rr sr azp azn azo conv cmp vddd vdd 0 l
 bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
 + + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9))/vddd}
 
-.save v(code) v(valid) v(tx) v(cmp) i(vdd) i(vddd)
+.save v(code) v(valid) v(flag) v(tx) v(cmp) i(vdd) i(vddd)
 .tran 0.2n {nend*tclk}
 
 .meas tran code_1 find v(code) at={(n2-1)*tclk}
@@ -110,11 +135,19 @@ bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) +
 .meas tran valid_1 find v(valid) at={(n2-1)*tclk}
 .meas tran valid_2 find v(valid) at={(n3-1)*tclk}
 .meas tran valid_3 find v(valid) at={(nend-1)*tclk}
+.meas tran flag_1 find v(flag) at={(n2-1)*tclk}
+.meas tran flag_2 find v(flag) at={(n3-1)*tclk}
+.meas tran flag_3 find v(flag) at={(nend-1)*tclk}
+.meas tran daz_1 param={daz1}
+.meas tran daz_2 param={daz2}
+.meas tran daz_3 param={daz3}
+.meas tran gain_mode param={gain}
+.meas tran last_step param={last}
 .meas tran level_1 param={level1}
 .meas tran level_2 param={level2}
 .meas tran level_3 param={level3}
 .meas tran ttx_1 when v(tx)={vddd/2} rise=1
-.meas tran tx_err_ns param={(ttx_1 - (n1+seq_tx)*tclk)*1e9}
+.meas tran tx_err_ns param={(ttx_1 - (n1+lag1+seq_tx)*tclk)*1e9}
 .meas tran ivdd avg i(vdd) from={n2*tclk} to={n3*tclk}
 .meas tran ivddd avg i(vddd) from={n2*tclk} to={n3*tclk}
 .meas tran power_uw param={-(ivdd*vdd + ivddd*vddd)*1e6}

@@ -15,12 +15,16 @@ module lc_column #(
     input  logic        start,
     input  logic [9:0]  win_start,
     input  logic [10:0] win_len,
+    input  logic        daz,
+    input  logic [5:0]  ref_first,
+    input  logic [5:0]  ref_len,
     input  real         level_lsb,    // pixel signal below its reset level, in LSB of 0.78125 mV
     output logic        cmp,
     output logic        rs, ss, rr, sr, azp, azn, azo, tx, conv,
     output logic [9:0]  cnt,
     output logic [9:0]  code,
-    output logic        valid
+    output logic        valid,
+    output logic        flag
 );
 
   localparam real LSB_MV    = 800.0 / 1024.0;
@@ -30,14 +34,15 @@ module lc_column #(
   lc_digital digital (.*);
 
   // SAMPLING
-  // The signal is taken as azp opens, with the reset level as reference.
+  // The signal is taken as azp opens, with the reset level as reference. In digital
+  // auto-zero azp first opens before the transfer, on the reset level itself.
   real signal_lsb;                      // signal minus reset
   real ramp_lsb;                        // rampp minus rampn
   real input_mv;                        // inp - inn
 
   initial signal_lsb = 0.0;
 
-  always @(negedge azp) signal_lsb = -level_lsb;
+  always @(negedge azp) signal_lsb = digital.ref_on ? 0.0 : -level_lsb;
 
   always @* begin
     ramp_lsb = LAST_STEP - real'(cnt);

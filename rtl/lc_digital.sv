@@ -18,6 +18,9 @@ module lc_digital #(
     input  logic        cmp,
     input  logic [9:0]  win_start,
     input  logic [10:0] win_len,
+    input  logic        daz,
+    input  logic [5:0]  ref_first,
+    input  logic [5:0]  ref_len,
     output logic        rs,
     output logic        ss,
     output logic        rr,
@@ -28,9 +31,12 @@ module lc_digital #(
     output logic        tx,
     output logic        conv,
     output logic        valid,
+    output logic        flag,
     output logic [9:0]  code,
     output logic [9:0]  cnt
 );
+
+  logic daz_on, ref_on, held;
 
   lc_seq #(
       .AZO_OPEN   (AZO_OPEN),
@@ -49,6 +55,9 @@ module lc_digital #(
       .start     (start),
       .win_start (win_start),
       .win_len   (win_len),
+      .daz       (daz),
+      .ref_first (ref_first),
+      .ref_len   (ref_len),
       .rs        (rs),
       .ss        (ss),
       .rr        (rr),
@@ -58,17 +67,24 @@ module lc_digital #(
       .azo       (azo),
       .tx        (tx),
       .conv      (conv),
-      .cnt       (cnt)
+      .cnt       (cnt),
+      .daz_on    (daz_on),
+      .ref_on    (ref_on),
+      .held      (held)
   );
 
   lc_reg column_register (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .conv  (conv),
-      .cmp   (cmp),
-      .cnt   (cnt),
-      .code  (code),
-      .valid (valid)
+      .clk    (clk),
+      .rst_n  (rst_n),
+      .conv   (conv),
+      .cmp    (cmp),
+      .cnt    (cnt),
+      .daz_on (daz_on),
+      .ref_on (ref_on),
+      .held   (held),
+      .code   (code),
+      .valid  (valid),
+      .flag   (flag)
   );
 
 endmodule
