@@ -36,6 +36,32 @@ proc electrical_violations {text} {
     return $count
 }
 
+# Ports and endpoints listed by check_setup -verbose, which prints nothing when all are
+# constrained. Each warning gives its count and then the names, indented.
+proc constraint_violations {text} {
+    set count 0
+    set listed 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {[regexp {^Warning: There (?:is|are) (\d+) .+\.$} $line -> number]} {
+            if {$listed != $count} {
+                error "the constraint report lists $listed names for $count"
+            }
+            incr count $number
+            continue
+        }
+        if {$count > 0 && [regexp {^\s+\S+$} $line]} {
+            incr listed
+            continue
+        }
+        error "unexpected line in the constraint report: $line"
+    }
+    if {$listed != $count} {
+        error "the constraint report lists $listed names for $count"
+    }
+    return $count
+}
+
 # Worst slack over the path groups of report_check_types -format slack_only.
 proc worst_slack {text} {
     set worst ""
@@ -143,9 +169,12 @@ proc run_flow {root} {
     set route [route_violations [read_report $logs/5_2_route.log]]
     set antenna 0
     set electrical 0
+    set constraints 0
     foreach corner {slow fast} {
         set antenna [expr {max($antenna, [antenna_violations [read_report $work/report_$corner.log]])}]
         incr electrical [electrical_violations [read_report $reports/lc_electrical_$corner.rpt]]
+        set constraints [expr {max($constraints,
+            [constraint_violations [read_report $reports/lc_constraints_$corner.rpt]])}]
     }
     set drc [klayout_violations [read_report $reports/lc_drc.lyrdb]]
     set setup [worst_slack [read_report $reports/lc_slack_max_slow.rpt]]
@@ -155,7 +184,8 @@ proc run_flow {root} {
     puts "antenna_violations = $antenna"
     puts "drc_violations = $drc"
     puts "electrical_violations = $electrical"
-    puts "violations = [expr {$route + $antenna + $drc + $electrical}]"
+    puts "constraint_violations = $constraints"
+    puts "violations = [expr {$route + $antenna + $drc + $electrical + $constraints}]"
     puts "setup_slack_ns = $setup"
     puts "hold_slack_ns = $hold"
 }

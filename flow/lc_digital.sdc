@@ -6,8 +6,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# The kit buffers of the column drive every line into the logic.
-set controls [get_ports {rst_n start win_start[*] win_len[*]}]
+# The kit buffers of the column drive every line into the logic. The window and mode
+# settings are latched at the start edge and are timed like the controls.
+set controls [get_ports {rst_n start win_start[*] win_len[*] daz ref_first[*] ref_len[*]}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_input_delay -clock clk -max 2.0 $controls
 set_input_delay -clock clk -min 0.0 $controls

@@ -16,6 +16,10 @@ read_spef $results/6_final.spef
 report_check_types -max_delay -recovery -format slack_only -digits 4 > $reports/lc_slack_max_$corner.rpt
 report_check_types -min_delay -removal -format slack_only -digits 4 > $reports/lc_slack_min_$corner.rpt
 
+# CONSTRAINTS
+# Ports without an external delay and endpoints without a check, one name a line
+check_setup -verbose -no_input_delay -no_output_delay -unconstrained_endpoints > $reports/lc_constraints_$corner.rpt
+
 # ELECTRICAL RULES
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $reports/lc_electrical_$corner.rpt
 

@@ -89,6 +89,33 @@ test flow-electrical-3 {garbled row} -body {
     electrical_violations "max slew\n_0795_/A1 0.20 0.92\n"
 } -returnCodes error -match glob -result {*unexpected line*}
 
+# CONSTRAINTS
+set constraint_report {Warning: There are 2 input ports missing set_input_delay.
+  daz
+  ref_len[0]
+Warning: There is 1 output port missing set_output_delay.
+  flag
+}
+
+test flow-constraints-1 {ports of every warning} -body {
+    constraint_violations $constraint_report
+} -result 3
+test flow-constraints-2 {clean report is empty} -body {
+    constraint_violations ""
+} -result 0
+test flow-constraints-3 {a warning with fewer names than its count} -body {
+    constraint_violations [string map {"  ref_len\[0\]\n" ""} $constraint_report]
+} -returnCodes error -match glob -result {*lists 1 names for 2*}
+test flow-constraints-4 {a last warning with more names than its count} -body {
+    constraint_violations "${constraint_report}  valid\n"
+} -returnCodes error -match glob -result {*lists 4 names for 3*}
+test flow-constraints-5 {a name before any warning} -body {
+    constraint_violations "  daz\n"
+} -returnCodes error -match glob -result {*unexpected line*}
+test flow-constraints-6 {garbled warning} -body {
+    constraint_violations "Warning: There are two input ports missing set_input_delay.\n  daz\n"
+} -returnCodes error -match glob -result {*unexpected line*}
+
 # DRC
 test flow-drc-1 {items of a report database} -body {
     klayout_violations "<report-database>\n <categories/>\n <items>\n  <item>\n  </item>\n  <item>\n  </item>\n </items>\n</report-database>\n"
