@@ -2,7 +2,7 @@
 
 CONFIG := signoff/liftcolumn.toml
 
-.PHONY: all ci signoff test conv cases blocks crossings fullscale ripple-phase linearity datasheet layout plot-layout pending clean
+.PHONY: all ci signoff test conv cases blocks crossings fullscale ripple-phase modes gain2 linearity datasheet layout plot-layout pending clean
 
 all: logic
 
@@ -25,6 +25,8 @@ cases: logic
 	mkdir -p $(RUNS)
 	signoff sim $(CONFIG) case_rampn -j 2 --corner tt,ss_cold --at dramp=0,0.005,-0.005,0.03,-0.03 | tee $(RUNS)/case_rampn.log
 	signoff sim $(CONFIG) case_black --corner tt | tee $(RUNS)/case_black.log
+	signoff sim $(CONFIG) case_rampn_daz -j 2 --corner tt,ss_cold --at dramp=0,0.005,-0.005,0.03,-0.03 | tee $(RUNS)/case_rampn_daz.log
+	signoff sim $(CONFIG) case_black_daz --corner tt | tee $(RUNS)/case_black_daz.log
 	signoff sim $(CONFIG) blk_leak --corner ff_hot --at vdd=1.32,1.08 | tee $(RUNS)/blk_leak.log
 
 blocks:
@@ -83,6 +85,34 @@ ripple-phase: logic
 	echo '$$ $(RIPPLE_PHASE)' > $(RUNS)/ripple_phase.log
 	$(RIPPLE_PHASE) | tee -a $(RUNS)/ripple_phase.log
 	tclsh benches/post/ripple_phase.tcl doc/ripple_phase.rst $(RUNS)/ripple_phase.log $(RUNS)/ripple_phase
+
+# Digital auto-zero and the gain modes, rows of benches/modes.toml: the conv testbench's
+# levels in digital auto-zero at gains 1 and 4, the offset left after the subtraction on
+# 20 samples, and the reference decision's distance to its window at gain 4 on 20 samples
+# at ff_hot. Gain 2 has its own target. Each log keeps its command line and exit status,
+# and the target fails after all its runs if any of them failed.
+MODES := signoff sim benches/modes.toml
+MODES_CONV := $(MODES) conv_daz conv_gain4 -j $(RECORD_JOBS) --corner tt,ss_cold,ff_hot --out $(RUNS)/modes_conv
+MODES_OFFSET := $(MODES) offset_daz -j $(RECORD_JOBS) --corner tt,ss_cold,ff_hot --samples 20 --out $(RUNS)/modes_offset
+MODES_WINDOW := $(MODES) refwin -j $(RECORD_JOBS) --corner ff_hot --samples 20 --at gain=4 --out $(RUNS)/modes_window
+GAIN2 := $(MODES) conv_gain2 -j $(RECORD_JOBS) --corner tt,ss_cold,ff_hot --out $(RUNS)/gain2
+
+modes: logic layout
+	mkdir -p $(RUNS)
+	echo '$$ $(MODES_CONV)' > $(RUNS)/modes_conv.log
+	($(MODES_CONV); echo "exit status $$?") 2>&1 | tee -a $(RUNS)/modes_conv.log
+	echo '$$ $(MODES_OFFSET)' > $(RUNS)/modes_offset.log
+	($(MODES_OFFSET); echo "exit status $$?") 2>&1 | tee -a $(RUNS)/modes_offset.log
+	echo '$$ $(MODES_WINDOW)' > $(RUNS)/modes_window.log
+	($(MODES_WINDOW); echo "exit status $$?") 2>&1 | tee -a $(RUNS)/modes_window.log
+	grep -q '^exit status 0$$' $(RUNS)/modes_conv.log && grep -q '^exit status 0$$' $(RUNS)/modes_offset.log \
+		&& grep -q '^exit status 0$$' $(RUNS)/modes_window.log
+
+gain2: logic layout
+	mkdir -p $(RUNS)
+	echo '$$ $(GAIN2)' > $(RUNS)/gain2.log
+	($(GAIN2); echo "exit status $$?") 2>&1 | tee -a $(RUNS)/gain2.log
+	grep -q '^exit status 0$$' $(RUNS)/gain2.log
 
 # Full-scale linearity of the model over all 1024 codes at tt and ff_hot, with the
 # parameters that the model testbench fits at each corner, and the model's full-scale

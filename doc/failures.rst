@@ -522,3 +522,19 @@ Second-stage testbench stopped at fs (open)
     switch, which take a kick of about 125 mV from the latch at every edge,
     so the step control seems to fail on those floating nodes at the tight
     charge tolerance. No cause in a cell was shown.
+
+Sequencer held in reset by a 38-bit cosimulation vector
+    The first build of the digital auto-zero inputs carried them in one
+    38-bit input vector of the d_cosim top. Every deck ran through, but the
+    sequencer never took its start, so the case_rampn run at tt stored no
+    decision. ngspice's Verilator shim sets and reads each bit with a shift
+    of a 32-bit int, so bits past 31 of a vector are lost. The mode inputs
+    now travel in a vector of their own (mode[12:0]), every vector is at
+    most 31 bits wide, and the decks list mode before stimulus, which is
+    the order that the shim takes from Verilator's header. The case_rampn
+    run at tt then read 0.586 mV as before.
+
+Ramp parameter named last
+    The conv testbench stopped on its ramp source once the ramp's last step
+    became a parameter named last, since ngspice 45 drops a parameter of
+    that name. It is now ramp_last.
