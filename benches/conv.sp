@@ -12,14 +12,15 @@
 
 
 * GAIN AND MODE
-* The ramp's full scale is 0.8 V over the gain, and its last step lies `last` LSB past rampn.
+* The ramp's full scale is 0.8 V over the gain, and its last step lies `ramp_last` LSB past rampn.
 * At gains 2 and 4 the reference window needs more counts past the ramp's zero than the
 * 15 that gain 1 leaves. Conversion k runs in digital auto-zero where dazk is 1, with the
-* reference window from count ref_first for ref_len counts.
-.param gain=1 last={gain > 1 ? 31 : 15}
+* reference window from count ref_first for ref_len counts. ngspice 45 drops a parameter
+* named last without a word, so the ramp's last step is ramp_last.
+.param gain=1 ramp_last={gain > 1 ? 31 : 15}
 .param lsb={0.8/1024/gain}
 .param daz1=0 daz2=0 daz3=0
-.param ref_first={last+4} ref_len={gain > 2 ? 25 : 20}
+.param ref_first={ramp_last+4} ref_len={gain > 2 ? 25 : 20}
 
 * PIXEL LEVELS AND WINDOWS
 * A level is the pixel's signal below its reset level, in LSB. The window
@@ -109,10 +110,10 @@ rpix pix col 4k
 ccol col 0 1p
 
 * RAMP
-* A global ramp generator steps with the column counter: rampp sits 1023 - last - s LSB
+* A global ramp generator steps with the column counter: rampp sits 1023 - ramp_last - s LSB
 * below rampn at step s, and cnt = 1023 - s. rampn is static, 20 mV above reset.
 brampp rampsrc 0 v={vrampn - lsb*(v(cnt0) + 2*v(cnt1) + 4*v(cnt2) + 8*v(cnt3) + 16*v(cnt4)
-+ + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9) - last*vddd)/vddd}
++ + 32*v(cnt5) + 64*v(cnt6) + 128*v(cnt7) + 256*v(cnt8) + 512*v(cnt9) - ramp_last*vddd)/vddd}
 rrampp rampsrc rampp 500
 crampp rampp 0 1p
 vrampn rampnsrc 0 {vrampn}
@@ -142,7 +143,7 @@ bcode code 0 v={(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) +
 .meas tran daz_2 param={daz2}
 .meas tran daz_3 param={daz3}
 .meas tran gain_mode param={gain}
-.meas tran last_step param={last}
+.meas tran last_step param={ramp_last}
 .meas tran level_1 param={level1}
 .meas tran level_2 param={level2}
 .meas tran level_3 param={level3}
