@@ -27,6 +27,28 @@ test noise-6 {a node smaller than Cs is garbled} -body {
 test noise-7 {a garbled figure} -body {
     noise::total_uv nan 30.0 300e-15 358e-15 128e-15 25.0 27
 } -returnCodes error -match glob -result {*not a number*}
+# DIGITAL AUTO-ZERO
+# 2 mV rms over a gain of 100, twice, with 300 fF on a 358 fF node at 27 C: 28.28 and 181.57 uV.
+test noise-daz-1 {known answer} {
+    lmap value [noise::daz_uv 2e-3 100.0 300e-15 358e-15 27] {format %.2f $value}
+} {183.76 28.28 181.57}
+test noise-daz-2 {Cs counted twice is as large as both sides of the base mode} {
+    expr {abs([lindex [noise::daz_uv 0.0 30.0 300e-15 358e-15 85] 2] - [lindex [noise::total_uv 0.0 30.0 300e-15 358e-15 128e-15 25.0 85] 2]) < 1e-9}
+} 1
+test noise-daz-3 {half the Cs on the same node doubles the sampled term} {
+    format %.3f [expr {[lindex [noise::daz_uv 0.0 30.0 150e-15 358e-15 27] 2]/[lindex [noise::daz_uv 0.0 30.0 300e-15 358e-15 27] 2]}]
+} 2.000
+test noise-daz-4 {Caz's term drops out of the base estimate} {
+    lassign [noise::total_uv 2e-3 100.0 300e-15 358e-15 100e-15 20.0 27] total circuit sampled autozero
+    expr {abs([lindex [noise::daz_uv 2e-3 100.0 300e-15 358e-15 27] 0] - sqrt($total**2 - $autozero**2)) < 1e-9}
+} 1
+test noise-daz-5 {a node smaller than Cs is garbled} -body {
+    noise::daz_uv 0.0 30.0 300e-15 200e-15 27
+} -returnCodes error -match glob -result {*at least Cs*}
+test noise-daz-6 {a garbled figure} -body {
+    noise::daz_uv 1e-3 nan 300e-15 358e-15 27
+} -returnCodes error -match glob -result {*not a number*}
+
 # NODE CAPACITANCES
 # 358 fF at 100 kHz has a susceptance of 2 pi 1e5 358e-15 = 224.94 nS.
 set b358 [expr {2*acos(-1)*1e5*358e-15}]
@@ -78,6 +100,11 @@ test noise-16 {figures from a log at the run's temperature} -body {
     lassign [run_with $good 85] result output
     list $result [regexp {vn_uv = 198\.} $output] [regexp {cs_ff = 300\.0} $output] [regexp {cnode_ff = 358\.0} $output]
 } -result {0 1 1 1}
+# A second stage gain of 2 leaves Caz's 83.1 uV in the base estimate, not in digital auto-zero.
+test noise-19 {both estimates from a log} -body {
+    lassign [run_with [string map {"gain_in2 = 1e6" "gain_in2 = 2"} $good] 85] result output
+    list $result [regexp {vn_uv = 215\.0} $output] [regexp {vn_daz_uv = 198\.3} $output]
+} -result {0 1 1}
 test noise-17 {no temperature fails} -body {
     run_with $good ""
 } -match glob -result {1 *SIGNOFF_TEMP*}

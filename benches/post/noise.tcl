@@ -32,6 +32,27 @@ proc noise::total_uv {circuit_v gain cs cnode cin2 gain2 temp_c} {
                  [expr {1e6*sqrt($circuit)}] [expr {1e6*sqrt($sampled)}] [expr {1e6*sqrt($autozero)}]]
 }
 
+# Input-referred rms noise in digital auto-zero, in uV, with the terms of
+# total_uv. Cr's top plate and Caz are sampled once for both conversions, so
+# their kT/C cancels in the subtraction. Cs's top plate is sampled again before
+# the signal conversion, and the comparator's noise at the trip is drawn in each
+# conversion, so both enter twice.
+proc noise::daz_uv {circuit_v gain cs cnode temp_c} {
+    variable boltzmann
+    foreach value [list $circuit_v $gain $cs $cnode $temp_c] {
+        if {![runlog::finite $value]} {
+            error "noise: $value is not a number"
+        }
+    }
+    if {$gain <= 0 || $cs <= 0 || $cnode < $cs} {
+        error "noise: gains and capacitances must be positive, with the node at least Cs"
+    }
+    set kt [expr {$boltzmann*($temp_c + 273.15)}]
+    set circuit [expr {2*($circuit_v/$gain)**2}]
+    set sampled [expr {2*$kt*$cnode/($cs**2)}]
+    return [list [expr {1e6*sqrt($circuit + $sampled)}] [expr {1e6*sqrt($circuit)}] [expr {1e6*sqrt($sampled)}]]
+}
+
 # NODE CAPACITANCES
 # The testbench drives 1 A at one frequency into inp and into in2p, and prints each node's
 # susceptance, Im(1/v). A node that reads inductive or open is not measured.
@@ -79,6 +100,7 @@ proc noise::main {} {
     puts "sampled_uv = $sampled_uv"
     puts "autozero_uv = $autozero_uv"
     puts "vn_uv = $total"
+    puts "vn_daz_uv = [lindex [noise::daz_uv $circuit $gain $cs $cnode $temp] 0]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
