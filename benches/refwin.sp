@@ -12,12 +12,13 @@
 .param vrampn={vrst+dramp}
 
 * GAIN AND REFERENCE WINDOW
-* The ramp and the reference window of the conv testbench at the same gain. gain (1, 2 or 4)
-* comes from the run, for example signoff's --at gain=4, because a .param here would override
-* it. ngspice 45 drops a parameter named last, so the ramp's last step is ramp_last.
+* The ramp and the reference window of the digital auto-zero conv testbenches at the same gain. gain (1, 2 or 4)
+* has no default and must come from the run (signoff's --at gain=4, or a row's at), so that a
+* run without it stops instead of converting at gain 1. ngspice 45 drops a parameter named
+* last, so the ramp's last step is ramp_last.
 .param ramp_last={gain > 1 ? 31 : 15}
 .param lsb={0.8/1024/gain}
-.param ref_first={ramp_last+4} ref_len={gain > 2 ? 25 : 20}
+.param ref_first={gain > 2 ? 39 : gain > 1 ? 37 : 21} ref_len={gain > 2 ? 26 : 20}
 .func bit(x, n) {floor(x/pwr(2, n)) - 2*floor(x/pwr(2, n + 1))}
 
 * SIGNAL WINDOW
