@@ -20,7 +20,9 @@
 .param gain=1 ramp_last={gain > 1 ? 31 : 15}
 .param lsb={0.8/1024/gain}
 .param daz1=0 daz2=0 daz3=0
-.param ref_first={ramp_last+4} ref_len={gain > 2 ? 25 : 20}
+* The reference windows default to those centred on the refwin testbench's mean
+* reference trip at each gain (benches/conv_daz.sp, conv_gain2.sp, conv_gain4.sp).
+.param ref_first={gain > 2 ? 39 : (gain > 1 ? 37 : 21)} ref_len={gain > 2 ? 26 : 20}
 
 * PIXEL LEVELS AND WINDOWS
 * A level is the pixel's signal below its reset level, in LSB. The window
