@@ -3,12 +3,15 @@
 `timescale 1ns / 1ps
 
 module lc_column #(
-    parameter real G         = 14.0,  // preamplifier gain, sampled difference to in2p - in2n
-    parameter real TAU1_NS   = 18.0,  // preamplifier time constant
-    parameter real SHIFT_MV  = 0.0,   // systematic shift of the floating top plates, at the input
-    parameter real A2        = 5.0,   // second-stage gain
-    parameter real TAU2_NS   = 2.0,   // second-stage time constant
-    parameter real OFFSET_MV = 0.0    // residual input offset
+    parameter real G            = 14.0,  // preamplifier gain, bottom-plate difference to in2p - in2n
+    parameter real TAU1_NS      = 18.0,  // preamplifier time constant
+    parameter real SHIFT_MV     = 0.0,   // shift of the floating top plates, at the input
+    parameter real REF_SHIFT_MV = 0.0,   // the same with azp and azn opened together
+    parameter real A2           = 5.0,   // second-stage gain
+    parameter real TAU2_NS      = 2.0,   // second-stage time constant
+    parameter real OFFSET_MV    = 0.0,   // residual input offset
+    parameter real GAIN         = 1.0,   // ramp's gain, full scale 0.8 V / GAIN
+    parameter int  LAST         = 15     // rampp - rampn at cnt = 0, LSB
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -18,7 +21,7 @@ module lc_column #(
     input  logic        daz,
     input  logic [5:0]  ref_first,
     input  logic [5:0]  ref_len,
-    input  real         level_lsb,    // pixel signal below its reset level, in LSB of 0.78125 mV
+    input  real         level_lsb,    // pixel signal below its reset level, LSB
     output logic        cmp,
     output logic        rs, ss, rr, sr, azp, azn, azo, tx, conv,
     output logic [9:0]  cnt,
@@ -27,31 +30,75 @@ module lc_column #(
     output logic        flag
 );
 
-  localparam real LSB_MV    = 800.0 / 1024.0;
-  localparam real LAST_STEP = 15.0;     // rampp - rampn at cnt = 0, LSB
+  localparam real LSB_MV = 800.0 / 1024.0 / GAIN;
 
   // SEQUENCER AND REGISTER
   lc_digital digital (.*);
 
-  // SAMPLING
-  // The signal is taken as azp opens, with the reset level as reference. In digital
-  // auto-zero azp first opens before the transfer, on the reset level itself.
-  real signal_lsb;                      // signal minus reset
-  real ramp_lsb;                        // rampp minus rampn
-  real input_mv;                        // inp - inn
+  // PIXEL AND RAMPS
+  // Levels in LSB from the pixel's reset level. rampn is placed on the reset level, because
+  // the ramp switches move both bottom plates together and its own level cancels.
+  real col_lsb;                         // column line
+  real rampp_lsb, rampn_lsb;
 
-  initial signal_lsb = 0.0;
+  initial col_lsb = 0.0;
 
-  always @(negedge azp) signal_lsb = digital.ref_on ? 0.0 : -level_lsb;
+  always @(posedge tx)  col_lsb = -level_lsb;
+  always @(posedge azo) col_lsb = 0.0;
 
   always @* begin
-    ramp_lsb = LAST_STEP - real'(cnt);
-    if (azp || azn)
-      input_mv = 0.0;
-    else if (rr && sr)
-      input_mv = (ramp_lsb - signal_lsb) * LSB_MV + SHIFT_MV;
-    else
-      input_mv = SHIFT_MV;
+    rampn_lsb = 0.0;
+    rampp_lsb = rampn_lsb + real'(LAST) - real'(cnt);
+  end
+
+  // SAMPLING CAPACITORS
+  // Each bottom plate follows the switch that is closed on it and holds its level while
+  // both are open. A top plate moves with its bottom plate from the level that the bottom
+  // plate had as the plate's auto-zero switch opened.
+  real bottom_p, bottom_n;              // Cs and Cr
+  real sampled_p, sampled_n;            // bottom plates as azp and azn opened
+  real opened_p_ns, opened_n_ns;
+  real top_p, top_n;                    // inp and inn from their auto-zero level
+  real shift_mv;
+  real input_mv;                        // inp - inn
+
+  initial begin
+    bottom_p    = 0.0;
+    bottom_n    = 0.0;
+    sampled_p   = 0.0;
+    sampled_n   = 0.0;
+    opened_p_ns = 0.0;
+    opened_n_ns = -1.0;
+  end
+
+  always @* begin
+    if (sr)      bottom_p = rampp_lsb;
+    else if (ss) bottom_p = col_lsb;
+  end
+
+  always @* begin
+    if (rr)      bottom_n = rampn_lsb;
+    else if (rs) bottom_n = col_lsb;
+  end
+
+  always @(negedge azp) begin
+    sampled_p   = bottom_p;
+    opened_p_ns = $realtime;
+  end
+
+  always @(negedge azn) begin
+    sampled_n   = bottom_n;
+    opened_n_ns = $realtime;
+  end
+
+  // The charge that the auto-zero switches leave on the plates depends on their order:
+  // the reference conversion opens both on one clock, the signal conversion opens azp
+  // after azn.
+  always @* begin
+    top_p    = azp ? 0.0 : bottom_p - sampled_p;
+    top_n    = azn ? 0.0 : bottom_n - sampled_n;
+    shift_mv = opened_p_ns == opened_n_ns ? REF_SHIFT_MV : SHIFT_MV;
+    input_mv = (top_p - top_n) * LSB_MV + (azp || azn ? 0.0 : shift_mv);
   end
 
   // PREAMPLIFIER AND SECOND STAGE
