@@ -9,6 +9,7 @@ namespace eval linearity {
     variable top 1007                   ;# highest code kept, the top 16 being given up
     # Levels of the full-scale record, each in its 128-count window from 896 and over 1024 counts.
     variable record_levels {0 -6.4 40.5}
+    variable ramp {GAIN 1 LAST 15}      ;# base mode at gain 1, whatever the model testbench ran
 }
 set crossings::benches {model}
 
@@ -16,15 +17,16 @@ set crossings::benches {model}
 # The fitted parameters that the model testbench printed at one corner. A corner whose
 # offset was not fitted has no model to sweep.
 proc linearity::parameters {figures} {
+    variable ramp
     if {![dict exists $figures offset_fitted] || [dict get $figures offset_fitted] != 1} {
         error "the model testbench fitted no offset"
     }
     set parameters {}
-    foreach name {G TAU1_NS SHIFT_MV A2 TAU2_NS OFFSET_MV} {
+    foreach name {G TAU1_NS SHIFT_MV REF_SHIFT_MV A2 TAU2_NS OFFSET_MV} {
         lassign [runlog::require $figures [string tolower $name]] value
         dict set parameters $name $value
     }
-    return $parameters
+    return [dict merge $parameters $ramp]
 }
 
 # SWEEP
@@ -242,16 +244,16 @@ proc linearity::main {arguments} {
             lappend stops "* $corner: $parameters\n"
             continue
         }
-        lappend fit_rows [list $corner {*}[lmap name {G TAU1_NS SHIFT_MV A2 TAU2_NS OFFSET_MV} {
+        lappend fit_rows [list $corner {*}[lmap name {G TAU1_NS SHIFT_MV REF_SHIFT_MV A2 TAU2_NS OFFSET_MV} {
             format %.4g [dict get $parameters $name]
         }] [format %g [dict get $figures code_diff_lsb]]]
 
         set stimuli {}
         foreach level [linearity::levels] {
-            lappend stimuli [list $level 0 1024]
+            lappend stimuli [list $level 0 1024 0 0 0]
         }
         foreach level $record_levels {
-            lappend stimuli [list $level 896 128] [list $level 0 1024]
+            lappend stimuli [list $level 896 128 0 0 0] [list $level 0 1024 0 0 0]
         }
         set results [linearity::simulate [file join [file dirname $path] linearity_$corner] \
             $parameters $stimuli]
@@ -295,7 +297,7 @@ proc linearity::main {arguments} {
     if {[llength $stops]} {
         set stop_text "The model testbench gave no model at these corners, so they are left out:\n\n[join $stops {}]\n"
     }
-    set fit_table [crossings::table {Corner G {tau1 (ns)} {Shift (mV)} A2 {tau2 (ns)} {Offset (mV)} {code_diff_lsb}} $fit_rows]
+    set fit_table [crossings::table {Corner G {tau1 (ns)} {Shift (mV)} {Reference shift (mV)} A2 {tau2 (ns)} {Offset (mV)} {code_diff_lsb}} $fit_rows]
     set linearity_table [crossings::table {Corner Codes Missing {DNL min} {DNL max} {INL min} {INL max}} $linearity_rows]
     set sweep_table [crossings::table {Corner {Codes read} Reversals {No valid}} $sweep_rows]
     set fullscale_table [crossings::table {Corner {Level (LSB)} {Model window} {Model full} {Model shift} {Transistor window} {Transistor full} {Transistor shift}} $fullscale_rows]
@@ -313,7 +315,7 @@ note.
 The real-number model (model/lc_column.sv) is fitted at each corner by the model
 testbench, from the block testbenches with the extracted lc_core. It then
 converts @COUNT@ levels from @FROM@ to @TO@ LSB in steps of @STEP@ LSB, each
-over a full 1024-count conversion. Every figure below comes from the model,
+over a full 1024-count conversion in the base mode at gain 1. Every figure below comes from the model,
 except the transistor codes of the last table. The fitted parameters and the
 model testbench's own figure at each corner were:
 

@@ -79,13 +79,15 @@ proc bench::main {} {
     # TRANSISTORS
     set column [bench::ngspice column model/column.sp]
     set transistor_codes [model::column_codes $column 3 $::env(SIGNOFF_VDDD)]
+    set parameters [dict merge $parameters [model::ramp $column]]
 
-    # MODEL ON THE SAME LEVELS AND WINDOWS
-    set length [expr {round([lindex [runlog::require $column window_len] 0])}]
+    # MODEL ON THE SAME LEVELS, WINDOWS AND MODES
+    lassign [runlog::require $column window_len reference_first reference_len] length first_count counts
     set stimuli {}
-    foreach index {1 2 3} {
+    foreach index {1 2 3} code $transistor_codes {
         lassign [runlog::require $column level_$index start_$index] level first
-        lappend stimuli [list $level [expr {round($first)}] $length]
+        lappend stimuli [list $level [expr {round($first)}] [expr {round($length)}] [lindex $code 4] \
+            [expr {round($first_count)}] [expr {round($counts)}]]
     }
     set model_codes [model::model_codes [bench::icarus $parameters $stimuli] 3]
 
@@ -96,13 +98,18 @@ proc bench::main {} {
         puts "model: back.sp made no decision on its offset ramp, so the model ran without an offset"
     }
     puts "code_diff_lsb = $diff"
+    puts "code_diff_base_lsb = [model::code_diff $model_codes $transistor_codes 0]"
+    puts "code_diff_daz_lsb = [model::code_diff $model_codes $transistor_codes 1]"
     puts "offset_fitted = $complete"
     dict for {name value} $parameters {
         puts "[string tolower $name] = [format %.6g $value]"
     }
     foreach index {1 2 3} ours $model_codes theirs $transistor_codes {
+        puts "daz_$index = [lindex $theirs 4]"
         puts "model_code_$index = [lindex $ours 1]"
+        puts "model_flag_$index = [lindex $ours 3]"
         puts "column_code_$index = [lindex $theirs 1]"
+        puts "column_flag_$index = [lindex $theirs 3]"
     }
 
     # CPU AND WALL TIME

@@ -75,16 +75,29 @@ test linearity-ranges-2 {none} {
 } none
 
 # PARAMETERS
-set figures {code_diff_lsb 0 offset_fitted 1 g 11.7 tau1_ns 33.1 shift_mv -0.56 a2 6.4 tau2_ns 2.65 offset_mv -0.0013}
-test linearity-parameters-1 {figures by parameter name} {
+set figures {code_diff_lsb 0 offset_fitted 1 g 11.7 tau1_ns 33.1 shift_mv -0.56 ref_shift_mv -0.48 a2 6.4 tau2_ns 2.65 offset_mv -0.0013 gain 4 last 31}
+test linearity-parameters-1 {figures by parameter name, the sweep's own ramp} {
     linearity::parameters $figures
-} {G 11.7 TAU1_NS 33.1 SHIFT_MV -0.56 A2 6.4 TAU2_NS 2.65 OFFSET_MV -0.0013}
+} {G 11.7 TAU1_NS 33.1 SHIFT_MV -0.56 REF_SHIFT_MV -0.48 A2 6.4 TAU2_NS 2.65 OFFSET_MV -0.0013 GAIN 1 LAST 15}
 test linearity-parameters-2 {no fitted offset} -body {
     linearity::parameters [dict replace $figures offset_fitted 0]
 } -returnCodes error -match glob -result {*no offset*}
 test linearity-parameters-3 {missing parameter} -body {
     linearity::parameters [dict remove $figures tau2_ns]
 } -returnCodes error -match glob -result {*tau2_ns*}
+test linearity-parameters-4 {missing reference shift} -body {
+    linearity::parameters [dict remove $figures ref_shift_mv]
+} -returnCodes error -match glob -result {*ref_shift_mv*}
+
+# MODEL RUN
+# A fast model reads floor(15 + level) in its window and over all 1024 counts.
+test linearity-simulate-1 {the sweep's stimuli on the model} {
+    set folder [makeDirectory linearityrun]
+    set fast [dict merge [linearity::parameters $figures] {G 20.0 TAU1_NS 0.01 TAU2_NS 0.01 SHIFT_MV 0.0 OFFSET_MV 0.0}]
+    set results [linearity::simulate $folder $fast {{-6.4 896 128 0 0 0} {-6.4 0 1024 0 0 0} {500.3 0 1024 0 0 0}}]
+    removeDirectory linearityrun
+    set results
+} {{-6.4000 8 1 0 0} {-6.4000 8 1 0 0} {500.3000 515 1 0 0}}
 
 # FULL-SCALE NOTE
 set folder [makeDirectory linearitynote]
