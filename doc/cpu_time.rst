@@ -65,22 +65,28 @@ as tran_end_s from two runs at ss_cold, below):
    * - model (block testbenches and the column)
      - model_agreement
      - 3
-     - 628
-     - 1,884
+     - 648
+     - 1,944
    * - model, rerun by fault_gain2_cross
      -
      - 3
-     - 628
-     - 1,884
+     - 648
+     - 1,944
    * - total
      -
      -
      -
-     - 31,749
+     - 31,869
 
 cmfb and noise run no transient, and the logic testbench and the flow run no
 ngspice. The full_scale row (three runs of 1,238 clocks) did not fit beside
 ground_bounce and moved to benches/fullscale.toml, which make fullscale runs.
+The model's column run converts its middle level in digital auto-zero, with a
+16-count reference window, in 30-count windows that start 18 steps before each
+ideal trip and from clock 3, so its 648 clocks a run (back.sp 240, shift.sp 87,
+column.sp 321, core.sp AC only) replace 628. The rows of digital auto-zero and
+the gain modes (706 to 724 clocks a conversion run, 177 an offset run) did not
+fit and live in benches/modes.toml, which make modes and make gain2 run.
 Before the compare phase and the bounce cases, the same rows took about 34,000
 clocks.
 

@@ -7,11 +7,11 @@
 * on count 11, 8 counts into the window.
 .include $ROOT/benches/conv.sp
 .param window=30 ahead=18
-.param start1={ceil(1023 - last - level1) - ahead}
-.param start2={ceil(1023 - last - level2) - ahead}
-.param start3={ceil(1023 - last - level3) - ahead}
+.param start1={ceil(1023 - ramp_last - level1) - ahead}
+.param start2={ceil(1023 - ramp_last - level2) - ahead}
+.param start3={ceil(1023 - ramp_last - level3) - ahead}
 .param span={seq_conv+window+8}
-.param daz2=1 ref_len=16
+.param daz2=1 ref_first=19 ref_len=16
 
 * The reset lifts at 2.5 clocks, so the first start is taken on clock 3.
 .param n1=3
