@@ -129,6 +129,15 @@ table under "Conversion" gives their defaults, which every testbench runs.
      - lc_seq
      - in
      - counts in the window, 1024 for full scale
+   * - daz
+     - lc_seq
+     - in
+     - digital auto-zero, taken at the start edge (see "Digital auto-zero
+       and gain modes")
+   * - ref_first[5:0], ref_len[5:0]
+     - lc_seq
+     - in
+     - first count and length of the reference window
    * - rs, ss, rr, sr, azp, azn, azo
      - lc_seq
      - out
@@ -153,7 +162,12 @@ table under "Conversion" gives their defaults, which every testbench runs.
    * - code[9:0], valid
      - lc_reg
      - out
-     - stored count and its flag
+     - stored count (in digital auto-zero the corrected code) and its flag
+   * - flag
+     - lc_reg
+     - out
+     - with valid, in digital auto-zero: the reference decision fell on the
+       reference window's first count, in its tail, or did not come
 
 Operating conditions
 --------------------
@@ -267,6 +281,142 @@ ignored. The latch evaluates on the falling clock edge, so cmp has half a
 clock to settle before the count is stored. A pixel past the ramp's start
 reads the first count.
 
+Digital auto-zero and gain modes
+--------------------------------
+
+With daz high at the start edge, the column converts its own zero before the
+pixel transfers, and lc_reg subtracts that reference count from the signal's.
+The residual offset, the latency and the delay of the comparator are common
+to both conversions, so they leave the code, which needs no delay count:
+
+  code = signal count - reference count + 16, saturated at 0 and 1023
+
+The pedestal of 16 keeps a pixel a little above its reset level at a dark code
+above 0, and saturation keeps a pixel past the ramp's start at 1023 where a
+wrapped sum would read black. A pixel L LSB below its reset level ideally reads
+floor(L) + 16 at every gain, so a black pixel reads 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Signals
+     - Event
+   * - 0 to 16
+     - as the base mode
+     - auto-zero, azo opens at 16
+   * - 17
+     - azn and azp open
+     - both top plates hold the reset level
+   * - 18
+     - rs and ss open
+     - both bottom plates float for a clock
+   * - 19
+     - rr and sr close, cnt = ref_first
+     - both ramps reach the bottom plates
+   * - 33
+     - conv rises
+     - reference window, ref_len counts, then 4 held clocks
+   * - 38 + ref_len
+     - rr and sr open
+     -
+   * - 39 + ref_len
+     - rs and ss close, cnt = 1023 - win_start
+     - both bottom plates back on col, still at the reset level
+   * - 40 + ref_len
+     - azp closes
+     - Cs's top plate back at vcm for the transfer
+   * - from 41 + ref_len
+     - the base mode's events from rs's opening, 23 + ref_len clocks later
+     - transfer, signal sampled on Cs, signal conversion
+
+Returning both bottom plates to col while it still holds the reset level puts
+the top plates back on their auto-zero charge, so azp opens after the transfer
+on a balanced preamplifier, exactly as in the base mode. A reference decision
+on the reference window's first count, in its tail, or none at all raises flag
+with the signal's code, never a silent code. The reference window must be
+centred on the column's mean reference trip for the gain in use and hold four
+sigma of offset in that gain's LSB plus the spread over corners.
+
+The ramp generator's step sets the gain: 0.8, 0.4 and 0.2 V full scale for
+gains 1, 2 and 4 (LSB 0.78, 0.39 and 0.195 mV). The column itself does not
+change. At gains 2 and 4 the ramp's last step lies 31 LSB past rampn instead
+of 15, because the reference window at gain 4 needs about 20 counts past the
+ramp's zero and the counter stops at 0. The reference windows that the
+testbenches use, centred on the reference trips of the refwin testbench at tt
+and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - Ramp's last step
+     - ref_first
+     - ref_len
+     - Mean trip past zero
+     - Sigma
+   * - 1
+     - 15
+     - 21
+     - 20
+     - 3.6 counts
+     - 0.8 counts
+   * - 2
+     - 31
+     - 37
+     - 20
+     - 4.0 counts
+     - 1.4 counts
+   * - 4
+     - 31
+     - 39
+     - 26
+     - 4.9 counts
+     - 2.8 counts
+
+The modes at a glance. Conversion time is for a full 1024-count window at
+100 MHz, from the start edge to the release. Figures of the base mode come
+from the clean-clone sign-off run of commit f0832e4, the others from the runs
+of ``make modes``, ``make gain2`` and a ``signoff sim signoff/liftcolumn.toml
+noise --corner tt,ss_cold --at temp=27,85`` run on commit cb9878d, which the
+note "Digital auto-zero and gain modes" records. All are simulated with the
+extracted lc_core and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Conversion time
+     - Noise estimate, worst of tt and ss_cold at 27 and 85 C
+     - Offset, sigma of 20 samples (tt / ss_cold / ff_hot)
+     - Code error, three levels, every corner
+   * - base, gain 1
+     - 1,085 clocks, 10.85 us
+     - 257.4 uV
+     - 0.257 / 0.248 / 0.415 mV, residual offset
+     - 1 LSB after the fixed delay count of 4
+   * - digital auto-zero, gain 1
+     - 1,128 clocks, 11.28 us
+     - 255.8 uV
+     - 0.022 / 0.050 / 0.050 mV left after the subtraction
+     - 1 LSB, no delay count
+   * - digital auto-zero, gain 2
+     - 1,128 clocks, 11.28 us
+     - 255.8 uV (0.65 LSB)
+     - as gain 1 (0.050 mV is 0.13 LSB)
+     - 1 LSB
+   * - digital auto-zero, gain 4
+     - 1,134 clocks, 11.34 us
+     - 255.8 uV (1.31 LSB)
+     - as gain 1 (0.050 mV is 0.26 LSB)
+     - 1 LSB, rampn 20 mV above reset
+
+The noise and the offset are at the comparator's input and do not depend on
+the ramp, so the gain-2 and gain-4 entries give the gain-1 figures in their own
+LSB. At gain 4 the residual's mean of -0.15 mV at ff_hot (0.77 LSB) puts the
+dark code of one of 20 mismatch samples 2 LSB from its ideal (open item
+gain4_dark_spread).
+
 Results
 -------
 
@@ -289,7 +439,8 @@ Notes on the rows:
   their schematics.
 * ``model_agreement`` is the worst difference between the real-number model,
   fitted at the corner from the block testbenches, and the transistors on the
-  same three levels. The model itself is described in the note "Linearity of
+  same three levels, the middle one in digital auto-zero, so both modes are
+  compared. The model itself is described in the note "Linearity of
   the model".
 * The specification holds power at typical only. The same sign-off run's conv
   testbench prints 67.1 uW at ss_cold and 95.9 uW at ff_hot.
@@ -430,3 +581,7 @@ target:
   testbenches at ss and ff at 1.08 V and 85 C and at fs and sf.
 * "Linearity of the model" (``make linearity``): full-scale linearity over
   1024 codes on the real-number model.
+* "Digital auto-zero and gain modes" (``make modes``, ``make gain2``): the
+  rows of benches/modes.toml, digital auto-zero at gains 1, 2 and 4, the
+  offset left after the subtraction and the reference window at gain 4. This
+  note is written by hand from the runs' logs.

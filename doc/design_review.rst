@@ -469,26 +469,42 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
        digital auto-zero Cs's second sample is unbalanced whatever rr does.
      - serious (fatal at gain 4)
      - Cr keeps floating on the T-switch until azp has opened, and rr closes
-       with sr after it. The digital auto-zero mode is not built yet.
-     - case_rampn at rampn 0, +-5 and +-30 mV at tt and ss_cold on a 1/32 LSB
-       ramp (make cases): the trip moves by at most two 0.024 mV steps
-       (0.049 mV, DR6).
-       The digital auto-zero cases are not built yet (signoff/pending,
-       digital_autozero).
+       with sr after it. In digital auto-zero the reference conversion comes
+       before the transfer, both bottom plates return to col at the reset
+       level, azp closes, and after the transfer azp opens as in the base
+       mode.
+     - case_rampn and case_rampn_daz at rampn 0, +-5 and +-30 mV at tt and
+       ss_cold on a 0.024 mV a clock ramp, 1/32 LSB at gain 1 and 1/8 LSB at
+       gain 4 (make cases): the base trip, the reference trip, the signal
+       trip and the residual after the subtraction each move by at most two
+       steps (0.049 mV, DR6, note "Digital auto-zero and gain modes").
+       daz_code_error and gain4_code_error (benches/modes.toml, make modes)
+       with rampn 20 mV above reset: 1 LSB at every corner.
    * - PR7
      - signal count - reference count loses the 16-count pedestal, and a
        pixel above its reset level wraps to near white.
      - serious
-     - code = signal count - reference count + 16, saturated at 0 and 1023.
-     - Not built yet (signoff/pending, digital_autozero).
+     - code = signal count - reference count + 16, saturated at 0 and 1023
+       (lc_reg).
+     - The logic testbench's digital auto-zero cases: signal counts 16 and 17
+       under the reference count give 0, a pixel past the ramp's start gives
+       1023, never a wrapped code. The planted fault register_noref, which
+       drops the reference count, is caught by logic_bench. case_black_daz
+       (make cases, tt): a black pixel reads 16 and one 5 mV above reset 10.
    * - PR8
      - A reference window around zero misses samples at gain 4 and ff_hot, and
        a trip in the tail clocks is stored unflagged.
      - serious
      - A reference window centred on the measured mean with four sigma and
-       the corner spread, and a flagged code for a reference decision in the
-       tail or none.
-     - Not built yet (signoff/pending, digital_autozero).
+       the corner spread, and a flagged code (lc_reg's flag) for a reference
+       decision on the window's first count, in the tail, or none. At gains
+       2 and 4 the ramp's last step lies 31 LSB past rampn, so that the window
+       fits above count 0.
+     - The logic testbench's cases with no reference decision, one in the
+       tail and one on the first count (flag high) and one inside (flag
+       low). refwin at gain 4, ff_hot, 20 samples (make modes): every
+       decision 9 to 17 counts from the window's first count and 8 to 16 from
+       its last, none flagged (gain4_reference_first, gain4_reference_last).
    * - PR9
      - fault_gain2_cross edits only the schematic, so once lc_gain2 is drawn
        the extracted layout hides it.
