@@ -368,6 +368,18 @@ clocks were 31,929 as well. The ratios of conv and start-up move with the
 machine's load, which is why the loaded two-core run above counted them over
 the limit.
 
+Sign-off run with digital auto-zero
+-----------------------------------
+
+A clean clone of a8328d9 with an empty HOME ran the whole .ci/run on all eight
+cores in 1,853 s (31 minutes), with no other runs on the machine: SIGNOFF PASS
+on both configurations, 517 passed and 0 failed, 10,825 s of analysis time.
+It printed 31,869 simulated clocks of 32,000, with every testbench under 1.3
+times offset's CPU a clock (conv 1.08, start-up 1.06, ripple 0.96, model
+0.48), so the counted clocks were 31,869 as well. The 120 clocks over the
+two-core run of f0832e4 are the model's column run in both modes, at 0.18 s a
+clock. The two-core time was not measured again.
+
 Sign-off run with the compare phase
 -----------------------------------
 

@@ -375,11 +375,11 @@ and ff_hot:
      - 2.8 counts
 
 The modes at a glance. Conversion time is for a full 1024-count window at
-100 MHz, from the start edge to the release. Figures of the base mode come
-from the clean-clone sign-off run of commit f0832e4, the others from the runs
-of ``make modes``, ``make gain2`` and a ``signoff sim signoff/liftcolumn.toml
-noise --corner tt,ss_cold --at temp=27,85`` run on commit cb9878d, which the
-note "Digital auto-zero and gain modes" records. All are simulated with the
+100 MHz, from the start edge to the release. The noise estimates and the
+base mode's figures come from the clean-clone sign-off run of commit a8328d9,
+whose noise testbench prints both estimates. The other figures come from the
+runs of ``make modes`` and ``make gain2`` on commit cb9878d, which the note
+"Digital auto-zero and gain modes" records. All are simulated with the
 extracted lc_core and the other blocks as schematics.
 
 .. list-table::
@@ -431,19 +431,19 @@ nothing, and rows marked own are the project's own, beyond the specification.
 
 Notes on the rows:
 
-* The rows table and plots are from CI's sign-off run of commit 9a3a01e,
-  before the compare phase, and were not made again (signoff/pending,
-  datasheet_rows). The present column's figures, from a clean-clone
-  ``.ci/run`` of commit f0832e4 on two cores, are in the README's results table. The
-  column's rows simulate the extracted lc_core with the other blocks from
-  their schematics.
+* The rows table and plots were made by ``make datasheet`` (with
+  PLOT_PYTHON set to a Python with matplotlib) in the clean clone of commit
+  a8328d9, from that clone's ``.ci/run`` sign-off runs, so they show the
+  column with the compare phase and digital auto-zero. The column's rows
+  simulate the extracted lc_core with the other blocks from their
+  schematics.
 * ``model_agreement`` is the worst difference between the real-number model,
   fitted at the corner from the block testbenches, and the transistors on the
   same three levels, the middle one in digital auto-zero, so both modes are
   compared. The model itself is described in the note "Linearity of
   the model".
 * The specification holds power at typical only. The same sign-off run's conv
-  testbench prints 67.1 uW at ss_cold and 95.9 uW at ff_hot.
+  testbench prints 66.6 uW at ss_cold and 95.2 uW at ff_hot.
 * ``cmfb_pm`` on the schematic, from ``signoff sim signoff/liftcolumn.toml cmfb
   --corner tt,ss_cold,ff_hot --schematic``, is 56.6, 59.1 and 55.3 degrees.
   The drawn core's outputs carry about 65 fF of wiring each, which lowers the
@@ -516,15 +516,26 @@ sampled difference. The total is the root sum of three terms:
 
 The capacitances are read from the netlist by AC injection, so the extracted
 core's wiring is counted. The pixel's own noise is excluded. In the
-clean-clone sign-off run of commit f0832e4 the estimate is 257.4 uV at tt and
+clean-clone sign-off run of commit a8328d9 the estimate is 257.4 uV at tt and
 252.5 uV at ss_cold (each the worse of 27 and 85 C), of which the sampled kT/C
 of Cs and Cr is the largest term.
+
+In digital auto-zero the kT/C of Cr and the sample stored on Caz are common to
+the reference and the signal conversion and cancel, while the kT/C of Cs and
+the circuit's noise at the trip enter once in each conversion:
+
+* the circuit's noise, counted twice;
+* kT/C of Cs, counted twice.
+
+The same run prints this estimate beside the base one: 255.8 uV at tt and
+250.9 uV at ss_cold (each at 85 C).
 
 What is not met
 ---------------
 
 Every row of the specification and the project's ground_bounce row are met in
-the sign-off run. The open items in signoff/pending are the offset stretch
+the sign-off run, and the rows of digital auto-zero and the gain modes in
+their recorded runs. The open items in signoff/pending are the offset stretch
 row, design targets of the plan that have no row of their own, and two
 findings beyond the rows:
 
@@ -556,6 +567,11 @@ findings beyond the rows:
   also carries the release residue, and the two terms were not separated. Three attempts are recorded in the
   failure notes. The top plates' leakage at the start of a dark conversion
   (up to 27.8 pA on inn at ff, 1.08 V, 85 C) misses the plan's 10 pA.
+* Digital auto-zero leaves a mean of -0.09 to -0.15 mV after the
+  subtraction (a systematic difference between the reference conversion and
+  the signal's), so at gain 4 one dark pixel of 20 mismatch samples at ff_hot
+  read 2 LSB from its ideal. The mode rows themselves are met (note "Digital
+  auto-zero and gain modes").
 * The plan's gain ahead of the second stage (G of 20, about 10 to 11 here),
   the preamplifier's time constant (6 to 10 ns planned, about 27 ns here) and
   the second stage's gain through its storage (4.73 at ff_hot against 5).

@@ -519,9 +519,12 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
      - Budget in simulated clocks (32,000), share runs between rows, windows
        from the measured spread, phase clocks as parameters, and rows of the
        project's own that do not fit moved to recorded make targets.
-     - The clock count that .ci/run prints (31,749 simulated and counted of
-       32,000 in the two-core run of f0832e4, RV15). The full_scale row moved to benches/fullscale.toml,
-       run by make fullscale.
+     - The clock count that .ci/run prints: 31,869 simulated and counted of
+       32,000 in the eight-core clean-clone run of a8328d9, with the model's
+       column run in both modes, and 31,749 in the two-core run of f0832e4
+       (RV15). The full_scale row moved to benches/fullscale.toml, run by make
+       fullscale, and the rows of digital auto-zero and the gain modes to
+       benches/modes.toml, run by make modes and make gain2.
 
 Review of the compare phase, the ground-bounce row and CI in clocks
 -------------------------------------------------------------------

@@ -49,8 +49,8 @@ reset level. The ideal code is floor(L) + 16, with no delay count.
 
 No conversion raised flag. The base mode reads 972, 511 and 51 at tt on the
 same levels (ideal 975, 515 and 55 less the delay count of 4), so the
-subtraction takes off the latency of about 4 counts along with the offset. A
-digital auto-zero conversion takes 706 clocks for the three levels at gains 1
+subtraction takes off the latency of about 4 counts along with the offset.
+The testbenches simulate 706 clocks for their three conversions at gains 1
 and 2 and 724 at gain 4, against 577 in the base mode, and the column draws
 79.7 uW at tt (66.6 uW at ss_cold, 95.2 uW at ff_hot).
 
@@ -234,5 +234,29 @@ The noise testbench prints the digital auto-zero estimate beside the base
 mode's. In digital auto-zero the kT/C of Cr and the sample stored on Caz are
 common to both conversions and cancel, while the kT/C of Cs and the
 comparator's noise at the trip enter twice. With Cs and Cr alike, the two
-estimates differ by the Caz term alone. The figures of the sign-off run are in
-the datasheet's modes table.
+estimates differ by the Caz term alone. In the clean-clone sign-off run of
+commit a8328d9 they read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Base mode
+     - Digital auto-zero
+   * - tt, 27 C
+     - 228.5 uV
+     - 227.3 uV
+   * - tt, 85 C
+     - 257.4 uV
+     - 255.8 uV
+   * - ss_cold, 27 C
+     - 224.3 uV
+     - 223.1 uV
+   * - ss_cold, 85 C
+     - 252.5 uV
+     - 250.9 uV
+
+The model testbench of the same run converts its middle level in digital
+auto-zero: the model and the transistors read the same code there at every
+corner (code_diff_daz_lsb 0), and model_agreement is 0, 1 and 1 LSB at tt,
+ss_cold and ff_hot over both modes.

@@ -29,6 +29,12 @@ counter, and a column register keeps the count of the first decision.
  lc_seq:  phases, pixel transfer, window, down counter
 ```
 
+With its mode input daz high, lc_seq converts the column's own zero before
+the pixel transfers, and lc_reg stores signal count - reference count + 16,
+saturated at 0 and 1023, which takes the residual offset and the latency out
+of the code. The ramp generator's step sets the gain (0.8, 0.4 or 0.2 V full
+scale). doc/datasheet.rst describes both modes.
+
 The ramp on the reset capacitor (rampn) is static at the pixel's reset level.
 rampp starts 1008 LSB below it and rises one LSB (0.78125 mV) on each rising
 clock edge while cnt counts down from 1023, so a brighter pixel gives a larger
@@ -39,12 +45,12 @@ code. The 16 LSB above rampn are a pedestal, so a black pixel reads about 11
 
 lc_core is drawn (layout/lc_core.tcl, doc/lc_core.png) and every row of
 signoff/liftcolumn.toml simulates its extracted netlist with the other blocks
-as schematics. A clean-clone `.ci/run` of commit f0832e4 with an empty HOME,
-pinned to two cores (`taskset -c 0,1`) with no other runs on the machine,
-ended with SIGNOFF PASS for signoff/lc_core.toml and
-signoff/liftcolumn.toml (18 of 18 rows met, every planted fault caught), 388
-passed and 0 failed, in 6,292 s (105 minutes), with 31,749 simulated and
-31,749 counted clocks of 32,000. Main figures:
+as schematics. A clean-clone `.ci/run` of commit a8328d9 with an empty HOME on
+the machine's eight cores ended with SIGNOFF PASS for signoff/lc_core.toml and
+signoff/liftcolumn.toml (18 of 18 rows met, every planted fault caught), 517
+passed and 0 failed, in 1,853 s (31 minutes), with 31,869 simulated and 31,869
+counted clocks of 32,000. The last run pinned to two cores was of commit
+f0832e4, with 120 fewer clocks, in 6,292 s (105 minutes). Main figures:
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -54,11 +60,13 @@ passed and 0 failed, in 6,292 s (105 minutes), with 31,749 simulated and
 | ripple code shift on vdd, worst of 8 samples | same run, extracted | 0.25 LSB | 0.25 LSB | 0.375 LSB |
 | ground bounce code shift on vss, worst of 8 samples | same run, extracted | 0.25 LSB | 0.25 LSB | 0.75 LSB |
 | delay against the nominal of 26.097 ns, 8 samples | same run, extracted | -1.53 to +0.52 ns | -1.51 to +2.25 ns | -2.04 to +1.41 ns |
-| noise estimate, worse of 27 and 85 C | same run, extracted | 257 uV | 253 uV | |
+| noise estimate, worse of 27 and 85 C, base / digital auto-zero | same run, extracted | 257.4 / 255.8 uV | 252.5 / 250.9 uV | |
 | start-up settling | same run, extracted | 1.12 us | 1.16 us | 1.14 us |
 | power | same run, extracted | 79.8 uW | | |
-| model against transistors | same run, model and extracted | 0 LSB | 1 LSB | 1 LSB |
-| simulated clocks of CI, against 32,000 | decks' lengths, benches/post/clocks.tcl | 31,749 | | |
+| model against transistors, both modes | same run, model and extracted | 0 LSB | 1 LSB | 1 LSB |
+| simulated clocks of CI, against 32,000 | decks' lengths, benches/post/clocks.tcl | 31,869 | | |
+| code error in digital auto-zero, gains 1, 2 and 4 | `make modes`, `make gain2` on cb9878d, extracted | 1, 0, 0 LSB | 1, 0, 1 LSB | 1, 1, 1 LSB |
+| offset left after the subtraction, 20 samples | `make modes` on cb9878d, extracted | 0.022 mV | 0.050 mV | 0.050 mV |
 
 The offset misses the 0.4 mV stretch row at ff_hot. Ground bounce is met
 with the square's edges on the clock's, but with them 7.5 ns later seven of
@@ -101,7 +109,9 @@ records into doc/: `make fullscale` (the full_scale row and full 1024-count
 conversions, doc/fullscale.rst), `make ripple-phase` (the ripple and bounce
 cases at four phases of the square against the clock, doc/ripple_phase.rst), `make crossings` (the crossings of the ranges,
 doc/crossings.rst), `make cases` and `make blocks` (review cases and block
-testbenches, logs in build/runs/), `make linearity` (the model over all 1024
+testbenches, logs in build/runs/), `make modes` and `make gain2` (the rows of
+digital auto-zero and the gain modes in benches/modes.toml, logs in build/runs/,
+written up in doc/modes.rst), `make linearity` (the model over all 1024
 codes, doc/linearity.rst), `make datasheet` (the datasheet's rows table and
 plots from the last sign-off run) and `make plot-layout` (doc/lc_core.png).
 
