@@ -285,8 +285,8 @@ testbench dropped chgtol=1e-16. With the fault's model rerun (1,884 clocks at
 the model's cost) the decks come to 31,929 simulated clocks and about 32,860
 counted clocks. conv (just over 1.3 times offset's cost a clock) and start-up
 (which keeps abstol=1e-13 and chgtol=1e-16) count at their ratios, so the
-counted clocks miss the budget of 32,000 by about 860 (signoff/pending,
-ci_two_cores).
+counted clocks miss the budget of 32,000 by about 860 (then open in
+signoff/pending as ci_two_cores).
 
 Sign-off run on two cores
 -------------------------
@@ -353,7 +353,7 @@ liftcolumn's rows took 5,633 s and its faults 612 s. clocks.tcl printed:
 
 That is 31,749 simulated and 31,749 counted clocks of 32,000. Start-up stood
 exactly at the 1.3 boundary, so a loaded machine can still push the count over
-the budget (signoff/pending, ci_two_cores).
+the budget (then open in signoff/pending as ci_two_cores).
 
 Sign-off run on eight cores
 ---------------------------
@@ -378,7 +378,76 @@ It printed 31,869 simulated clocks of 32,000, with every testbench under 1.3
 times offset's CPU a clock (conv 1.08, start-up 1.06, ripple 0.96, model
 0.48), so the counted clocks were 31,869 as well. The 120 clocks over the
 two-core run of f0832e4 are the model's column run in both modes, at 0.18 s a
-clock. The two-core time was not measured again.
+clock.
+
+Sign-off run on two cores with digital auto-zero
+------------------------------------------------
+
+A clean clone of f82fcd5 (the same sources as a8328d9, with the docs and
+generated plots after it) with an empty HOME ran the whole .ci/run pinned to
+cores 0 and 1 (``taskset -c 0,1 bash .ci/run``) in 5,942 s (99 minutes), with
+no other simulation on the machine: SIGNOFF PASS on both configurations, every
+planted fault caught, 517 passed and 0 failed. liftcolumn's rows took 5,394 s
+and its faults 505 s, with 10,296 s of analysis time. clocks.tcl printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Clocks
+     - CPU (s)
+     - s a clock
+     - Ratio to offset
+     - Counted
+   * - conv
+     - 3
+     - 1,731
+     - 636
+     - 0.367
+     - 0.96
+     - 1,731
+   * - delay
+     - 24
+     - 6,672
+     - 2,222
+     - 0.333
+     - 0.87
+     - 6,672
+   * - offset
+     - 60
+     - 6,540
+     - 2,505
+     - 0.383
+     - 1.00
+     - 6,540
+   * - ripple
+     - 24
+     - 12,288
+     - 4,092
+     - 0.333
+     - 0.87
+     - 12,288
+   * - startup
+     - 3
+     - 750
+     - 331
+     - 0.442
+     - 1.15
+     - 750
+   * - model, and its rerun under the planted second-stage fault
+     - 6
+     - 3,888
+     - 694
+     - 0.18
+     - 0.47
+     - 3,888
+
+That is 31,869 simulated and 31,869 counted clocks of 32,000, and 21 minutes
+under CI's limit of 120. Start-up, the dearest testbench a clock, stood at
+1.15 times offset's CPU a clock, under the 1.3 at which it would count more.
+The budget has 131 clocks left, so the extracted leaves and the column's own
+row must be paid for by cutting length or sharing runs.
 
 Sign-off run with the compare phase
 -----------------------------------

@@ -521,8 +521,8 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
        project's own that do not fit moved to recorded make targets.
      - The clock count that .ci/run prints: 31,869 simulated and counted of
        32,000 in the eight-core clean-clone run of a8328d9, with the model's
-       column run in both modes, and 31,749 in the two-core run of f0832e4
-       (RV15). The full_scale row moved to benches/fullscale.toml, run by make
+       column run in both modes, and the same in the two-core clean-clone
+       run of f82fcd5, which passed in 99 minutes (RV15). The full_scale row moved to benches/fullscale.toml, run by make
        fullscale, and the rows of digital auto-zero and the gain modes to
        benches/modes.toml, run by make modes and make gain2.
 
@@ -561,14 +561,17 @@ changed, and held-out copies of the conv testbench.
        (doc/cpu_time.rst). Its own fault rerun stopped on the solver, so the
        run failed. The decks give 31,929 simulated clocks, and the counted
        clocks come to about 32,860, because conv (1.30 times offset's CPU a
-       clock) and start-up (1.54) count at their ratios (signoff/pending,
-       ci_two_cores). After the fix, the clean-clone run of 53a772a on eight
+       clock) and start-up (1.54) count at their ratios (then open in
+       signoff/pending as ci_two_cores). After the fix, the clean-clone run of 53a772a on eight
        cores passed in 28 minutes with 31,929 simulated and counted clocks.
        The offset testbench then took its start at clock 1, and a clean clone
        of f0832e4 pinned to cores 0 and 1, with the machine otherwise idle,
        passed in 6,292 s (105 minutes) with 31,749 simulated and counted
-       clocks. Start-up cost exactly 1.30 times offset's CPU a clock there,
-       so the margin stays thin under load (signoff/pending, ci_two_cores).
+       clocks. Start-up cost exactly 1.30 times offset's CPU a clock there.
+       With digital auto-zero, a clean clone of f82fcd5 pinned to cores 0
+       and 1 passed in 5,942 s (99 minutes) with 31,869 simulated and counted
+       clocks and start-up at 1.15 times offset's CPU a clock
+       (doc/cpu_time.rst).
    * - RV16
      - ``.option abstol=1e-13 chgtol=1e-16`` in the ripple testbench made
        every ripple run 2.3 times longer for the same shifts.

@@ -49,8 +49,9 @@ as schematics. A clean-clone `.ci/run` of commit a8328d9 with an empty HOME on
 the machine's eight cores ended with SIGNOFF PASS for signoff/lc_core.toml and
 signoff/liftcolumn.toml (18 of 18 rows met, every planted fault caught), 517
 passed and 0 failed, in 1,853 s (31 minutes), with 31,869 simulated and 31,869
-counted clocks of 32,000. The last run pinned to two cores was of commit
-f0832e4, with 120 fewer clocks, in 6,292 s (105 minutes). Main figures:
+counted clocks of 32,000. The same sources (commit f82fcd5) pinned to two
+cores with `taskset -c 0,1` passed alike in 5,942 s (99 minutes) against CI's
+120. Main figures:
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
