@@ -344,7 +344,8 @@ change. At gains 2 and 4 the ramp's last step lies 31 LSB past rampn instead
 of 15, because the reference window at gain 4 needs about 20 counts past the
 ramp's zero and the counter stops at 0. The reference windows that the
 testbenches use, centred on the reference trips of the refwin testbench at tt
-and ff_hot:
+and ff_hot (the nominal column and three mismatch samples at each, seven runs
+a gain):
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +374,11 @@ and ff_hot:
      - 26
      - 4.9 counts
      - 2.8 counts
+
+The later refwin run at gain 4 on 20 mismatch samples at ff_hot (note "Digital
+auto-zero and gain modes") put the mean trip 6.6 counts past zero with a sigma
+of 2.1 counts, 1.7 counts past the window's centre; its four sigma (-1.7 to
++14.8 counts) still lie inside the unflagged counts (-7 to +17).
 
 The modes at a glance. Conversion time is for a full 1024-count window at
 100 MHz, from the start edge to the release. The noise estimates and the
@@ -403,17 +409,22 @@ extracted lc_core and the other blocks as schematics.
    * - digital auto-zero, gain 2
      - 1,128 clocks, 11.28 us
      - 255.8 uV (0.65 LSB)
-     - as gain 1 (0.050 mV is 0.13 LSB)
+     - not run at this gain; gain 1's 0.050 mV is 0.13 LSB here
      - 1 LSB
    * - digital auto-zero, gain 4
      - 1,134 clocks, 11.34 us
      - 255.8 uV (1.31 LSB)
-     - as gain 1 (0.050 mV is 0.26 LSB)
+     - not run as a sigma at this gain; gain 1's 0.050 mV is 0.26 LSB here,
+       and the refwin run's 20 dark codes at ff_hot read 16 on 3 samples,
+       1 LSB off on 16 and 2 LSB off on 1
      - 1 LSB, rampn 20 mV above reset
 
-The noise and the offset are at the comparator's input and do not depend on
-the ramp, so the gain-2 and gain-4 entries give the gain-1 figures in their own
-LSB. At gain 4 the residual's mean of -0.15 mV at ff_hot (0.77 LSB) puts the
+The noise estimate is at the comparator's input and does not depend on the
+ramp, so the gain-2 and gain-4 entries give gain 1's estimate in their own LSB.
+The offset left after the subtraction was measured at gain 1 alone (offset_daz
+on a ramp of 0.098 mV a clock); a part of it that moves with the ramp's slope
+would not show there, which is why the gain-4 entry also gives the dark codes
+of the refwin run, whose ramp steps 0.195 mV a clock. At gain 4 the residual's mean of -0.15 mV at ff_hot (0.77 LSB) puts the
 dark code of one of 20 mismatch samples 2 LSB from its ideal (open item
 gain4_dark_spread).
 
@@ -600,4 +611,4 @@ target:
 * "Digital auto-zero and gain modes" (``make modes``, ``make gain2``): the
   rows of benches/modes.toml, digital auto-zero at gains 1, 2 and 4, the
   offset left after the subtraction and the reference window at gain 4. This
-  note is written by hand from the runs' logs.
+  note is not generated; it was written from the runs' logs.

@@ -147,8 +147,10 @@ Rampn's level and the black case
 
 ``make cases`` ran the rampn case in both modes at tt and ss_cold with rampn
 moved by 0, +-5 and +-30 mV. The fine ramp steps 0.024 mV a clock, which is
-1/32 LSB at gain 1 and 1/8 LSB at gain 4. The column sees only this step and
-not the ramp generator's full scale, so each run is the case at both gains.
+1/32 LSB at gain 1 and 1/8 LSB at gain 4. The case's deck has no gain
+parameter: its ramp is this fine step around the trip, and the gain changes
+only the ramp generator's step, so the same runs stand for gains 1 and 4 and
+no separate gain-4 run of the case was made.
 
 .. list-table::
    :header-rows: 1
