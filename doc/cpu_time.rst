@@ -449,6 +449,23 @@ under CI's limit of 120. Start-up, the dearest testbench a clock, stood at
 The budget has 131 clocks left, so the extracted leaves and the column's own
 row must be paid for by cutting length or sharing runs.
 
+Sign-off run on eight cores after the mode records
+--------------------------------------------------
+
+A clean clone of 72e39b8 (the same sources again, with the datasheet's and
+the modes note's text on the gain-2 and gain-4 figures changed) with an empty
+HOME ran the whole .ci/run on all eight cores in 1,808 s (30 minutes), with no
+other runs on the machine: SIGNOFF PASS on both configurations, every planted
+fault caught, 517 passed and 0 failed, 10,488 s of analysis time. It printed
+31,869 simulated clocks, but 32,167 counted clocks of 32,000: start-up took
+346 s (0.461 s a clock, as 331 s on two cores), while the offset testbench
+took 2,158 s (0.330 s a clock, against 0.383 s on two cores), so start-up
+stood at 1.40 times offset's CPU a clock and counted its 750 clocks as 1,048.
+conv and ripple stood at 1.12, delay at 1.02 and the model at 0.62 and 0.53.
+Start-up's cost a clock barely moves between runs; the offset testbench's,
+the ratio's base, moves by about 15% with the machine's load, and the
+counted clocks with it (signoff/pending, ci_clock_margin).
+
 Sign-off run with the compare phase
 -----------------------------------
 

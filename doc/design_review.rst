@@ -522,7 +522,9 @@ Review of the plan for clean decisions, digital auto-zero and the whole column
      - The clock count that .ci/run prints: 31,869 simulated and counted of
        32,000 in the eight-core clean-clone run of a8328d9, with the model's
        column run in both modes, and the same in the two-core clean-clone
-       run of f82fcd5, which passed in 99 minutes (RV15). The full_scale row moved to benches/fullscale.toml, run by make
+       run of f82fcd5, which passed in 99 minutes (RV15); counted at the
+       1.3 ratio rule, 32,167 in the eight-core run of 72e39b8
+       (signoff/pending, ci_clock_margin). The full_scale row moved to benches/fullscale.toml, run by make
        fullscale, and the rows of digital auto-zero and the gain modes to
        benches/modes.toml, run by make modes and make gain2.
 
@@ -571,7 +573,9 @@ changed, and held-out copies of the conv testbench.
        With digital auto-zero, a clean clone of f82fcd5 pinned to cores 0
        and 1 passed in 5,942 s (99 minutes) with 31,869 simulated and counted
        clocks and start-up at 1.15 times offset's CPU a clock
-       (doc/cpu_time.rst).
+       (doc/cpu_time.rst). An eight-core clean-clone run of 72e39b8 with the
+       same decks counted 32,167 clocks, start-up at 1.40 times offset's
+       CPU a clock (signoff/pending, ci_clock_margin).
    * - RV16
      - ``.option abstol=1e-13 chgtol=1e-16`` in the ripple testbench made
        every ripple run 2.3 times longer for the same shifts.

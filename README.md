@@ -51,7 +51,10 @@ signoff/liftcolumn.toml (18 of 18 rows met, every planted fault caught), 517
 passed and 0 failed, in 1,853 s (31 minutes), with 31,869 simulated and 31,869
 counted clocks of 32,000. The same sources (commit f82fcd5) pinned to two
 cores with `taskset -c 0,1` passed alike in 5,942 s (99 minutes) against CI's
-120. Main figures:
+120. A later eight-core clean-clone run of the same decks (commit 72e39b8)
+passed too, but counted 32,167 clocks, since start-up stood at 1.40 times the
+offset testbench's CPU a clock there (signoff/pending, ci_clock_margin). Main
+figures:
 
 | figure | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
